@@ -1,0 +1,62 @@
+# SUCRE build: cell netlists, sequencer for co-simulation, synthesised sequencer, tests.
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+CELLS := sucre_ls sucre_tx sucre_rx sucre_sense
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists rtl synth logic test system clean
+
+all: netlists rtl synth
+
+netlists: $(NETLISTS)
+
+# xschem wants a home folder of its own, and parallel runs keep their undo buffer in memory.
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	    -o $(CURDIR)/$(@D) -N $(@F) $< >/dev/null
+	@grep -q '^\*\*\.subckt $*' $@ || (echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1)
+
+rtl: build/rtl/sucre_seq.vvp
+
+build/rtl/sucre_seq.vvp: rtl/sucre_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+synth: build/rtl/sucre_seq_cells.spice
+
+build/rtl/sucre_seq_syn.v: rtl/sucre_seq.sv
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top sucre_seq -flatten; \
+	    dfflibmap -liberty $(HD_LIB); abc -liberty $(HD_LIB) -dont_use *lpflow* -dont_use *probe*; opt_clean; \
+	    hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	    splitnets -ports; opt_clean -purge; insbuf -buf sky130_fd_sc_hd__buf_1 A X; \
+	    stat -liberty $(HD_LIB); write_verilog -noattr -noexpr $@"
+
+build/rtl/sucre_seq_cells.spice: build/rtl/sucre_seq_syn.v tools/cells_to_spice.py
+	$(PYTHON) tools/cells_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
+
+# Self-checking sequencer testbench, on the RTL and on the synthesised cells.
+logic: build/rtl/sucre_seq_syn.v
+	@mkdir -p build/logic
+	@iverilog -g2012 -o build/logic/rtl.vvp rtl/sucre_seq.sv rtl/sucre_seq_tb.sv
+	@vvp -n build/logic/rtl.vvp > build/logic/rtl.log; grep -h '^failures' build/logic/rtl.log | sed 's/^/rtl run: /'
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -o build/logic/cells.vvp \
+	    $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v build/rtl/sucre_seq_syn.v rtl/sucre_seq_tb.sv
+	@vvp -n build/logic/cells.vvp > build/logic/cells.log; grep -h '^failures' build/logic/cells.log | sed 's/^/cell netlist run: /'
+	@$(PYTHON) tools/logic_failures.py build/logic/rtl.log build/logic/cells.log
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+system: all
+	signoff sim signoff/sucre.toml system --corner tt
+
+clean:
+	rm -rf build

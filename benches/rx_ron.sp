@@ -1,0 +1,48 @@
+* SUCRE rx_ron: receive on-resistance of each side at 0.9 V common mode
+.param vdd=1.8 vdd5=5
+
+vdd18 vdd18 0 {vdd}
+vdd5 vdd5 0 {vdd5}
+vss vss 0 0
+
+* receive state throughout, through kit buffers
+vshunt shunt_src 0 0
+vrx rx_src 0 {vdd}
+vwell well_src 0 {vdd}
+vdis dis_src 0 {vdd}
+vchg chg_src 0 0
+xbuf_shunt shunt_src vss vss vdd18 vdd18 shunt_on sky130_fd_sc_hd__buf_2
+xbuf_rx rx_src vss vss vdd18 vdd18 rx_on sky130_fd_sc_hd__buf_2
+xbuf_well well_src vss vss vdd18 vdd18 well_rx sky130_fd_sc_hd__buf_2
+xbuf_dis dis_src vss vss vdd18 vdd18 boot_dis sky130_fd_sc_hd__buf_2
+xbuf_chg chg_src vss vss vdd18 vdd18 boot_chg sky130_fd_sc_hd__buf_2
+
+* idle pulser
+rsource_p 0 txp 50
+rsource_n 0 txn 50
+
+xdut txp txn pmutp pmutn rxp rxn shunt_on rx_on well_rx boot_dis boot_chg
++ pmut_low_p pmut_low_n vdd18 vdd5 vss sucre_core
+.include cells/sucre_core.spice
+
+* PMUT side held at 0.9 V, a test current of +-100 uA drawn through each switch
+vcm_p pmutp 0 0.9
+vcm_n pmutn 0 0.9
+xfront_p rxp vss front_end
+xfront_n rxn vss front_end
+.include benches/board.spice
+itest_p rxp 0 pwl(0 100u 1u 100u 1.01u -100u)
+itest_n rxn 0 pwl(0 100u 1u 100u 1.01u -100u)
+clow_p pmut_low_p 0 5f
+clow_n pmut_low_n 0 5f
+
+.tran 1n 2u
+
+.meas tran drop_p_sink find par('v(pmutp)-v(rxp)') at=0.99u
+.meas tran drop_p_source find par('v(pmutp)-v(rxp)') at=1.99u
+.meas tran drop_n_sink find par('v(pmutn)-v(rxn)') at=0.99u
+.meas tran drop_n_source find par('v(pmutn)-v(rxn)') at=1.99u
+.meas tran ron_p param='(drop_p_sink-drop_p_source)/200u'
+.meas tran ron_n param='(drop_n_sink-drop_n_source)/200u'
+.meas tran ron_ohm param='max(ron_p, ron_n)'
+.end

@@ -1,0 +1,32 @@
+* SUCRE switch core
+.subckt sucre_core txp txn pmutp pmutn rxp rxn shunt_on rx_on well_rx boot_dis boot_chg
++ pmut_low_p pmut_low_n vdd18 vdd5 vss
+
+* level shifters, one per sequencer output
+xls_shunt shunt_on shunt_fast shunt_fast_b shunt_gate vdd18 vdd5 vss sucre_ls
+xls_rx rx_on rx_gate rx_gate_b rx_slow vdd18 vdd5 vss sucre_ls
+xls_well well_rx well_gate well_gate_b well_slow vdd18 vdd5 vss sucre_ls
+xls_dis boot_dis dis dis_b dis_slow vdd18 vdd5 vss sucre_ls
+xls_chg boot_chg chg chg_b chg_slow vdd18 vdd5 vss sucre_ls
+
+* transmit halves
+xtx_p txp pmutp chg dis well_gate vdd5 vss sucre_tx
+xtx_n txn pmutn chg dis well_gate vdd5 vss sucre_tx
+
+* receive halves
+xrx_p pmutp rxp rx_gate shunt_gate vss sucre_rx
+xrx_n pmutn rxn rx_gate shunt_gate vss sucre_rx
+
+* PMUT pin sense, enabled in transmit only
+xsense_p pmutp well_rx pmut_low_p vdd18 vss sucre_sense
+xsense_n pmutn well_rx pmut_low_n vdd18 vss sucre_sense
+
+* estimated wire loads from the middle band out to both halves
+cw_shunt shunt_gate vss 40f
+cw_rx rx_gate vss 40f
+cw_well well_gate vss 40f
+cw_dis dis vss 40f
+cw_chg chg vss 40f
+cw_pmutp pmutp vss 30f
+cw_pmutn pmutn vss 30f
+.ends sucre_core

@@ -1,0 +1,377 @@
+"""Figures of the SUCRE benches, computed from what each deck wrote in its run folder.
+
+Each bench's deck saves its waveforms, and `python3 tools/measure.py BENCH FOLDER` prints the
+bench's figures as "name = number". Any missing file, vector or crossing raises, so a run that
+can't be measured never prints a figure.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MOSFET = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+", re.I)
+WORD = re.compile(r"""(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S)+""")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform files
+
+def read_table(path):
+    """A wrdata file with one time column and a header line of vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    names = [name.lower() for name in lines[0].split()]
+    if len(names) < 2 or names[0] != "time":
+        raise MeasureError(f"{path}: the first line does not name time and the vectors")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: expected {len(names)} columns on every line")
+    if np.any(np.diff(rows[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: rows[:, column] for column, name in enumerate(names)}
+
+
+def read_raw(path):
+    """An ngspice binary raw file of one real transient analysis."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    try:
+        count = int(re.search(r"No\. Variables:\s*(\d+)", header)[1])
+        points = int(re.search(r"No\. Points:\s*(\d+)", header)[1])
+        listing = header.split("Variables:\n", 1)[1].strip().split("\n")
+    except (TypeError, IndexError):
+        raise MeasureError(f"{path}: header lacks variables or points") from None
+    if "complex" in header.split("Variables:", 1)[0].lower():
+        raise MeasureError(f"{path}: complex data, not a transient")
+    names = [line.split()[1].lower() for line in listing[:count]]
+    values = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if values.size < count * points or points < 2:
+        raise MeasureError(f"{path}: {values.size} numbers for {points} points of {count} vectors")
+    table = values[:count * points].reshape(points, count)
+    vectors = {}
+    for column, name in enumerate(names):
+        vectors[name] = table[:, column]
+        if match := re.fullmatch(r"v\((.*)\)", name):
+            vectors.setdefault(match[1], table[:, column])
+    if names[0] != "time":
+        raise MeasureError(f"{path}: the first vector is {names[0]}, not time")
+    return vectors
+
+
+def vector(vectors, name):
+    name = name.lower()
+    if name in ("0", "gnd"):
+        return np.zeros_like(vectors["time"])
+    for key in (name, f"v({name})"):
+        if key in vectors:
+            return vectors[key]
+    raise MeasureError(f"no vector {name}")
+
+
+# edges and windows
+
+def crossing(time, values, level, start=0.0, rising=True):
+    """First time after start at which values cross level in the given sense, interpolated."""
+    above = values > level if rising else values < level
+    after = time >= start
+    candidates = np.nonzero(above[1:] & ~above[:-1] & after[1:])[0]
+    if candidates.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {start:g} s")
+    index = candidates[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def edges(time, source, high):
+    """(start, end, rising) of every ramp of a pulser source that swings from 0 to high."""
+    found, position = [], float(time[0])
+    low_level, high_level = 0.01 * high, 0.99 * high
+    while True:
+        try:
+            up = (crossing(time, source, low_level, position, True), crossing(time, source, high_level, position, True), True)
+        except MeasureError:
+            up = None
+        try:
+            down = (crossing(time, source, high_level, position, False), crossing(time, source, low_level, position, False), False)
+        except MeasureError:
+            down = None
+        following = min((edge for edge in (up, down) if edge), default=None, key=lambda edge: edge[0])
+        if following is None:
+            return found
+        found.append(following)
+        position = following[1]
+
+
+def high_spans(time, values, level):
+    """(rise, fall) of every span in which values stay above level; a span open at the end is left out."""
+    spans, position = [], float(time[0])
+    while True:
+        try:
+            rise = crossing(time, values, level, position, True)
+            fall = crossing(time, values, level, rise, False)
+        except MeasureError:
+            return spans
+        spans.append((rise, fall))
+        position = fall
+
+
+def window_max(time, values, start, end):
+    inside = (time >= start) & (time <= end)
+    if not np.any(inside):
+        raise MeasureError(f"no point between {start:g} and {end:g} s")
+    return float(np.max(values[inside]))
+
+
+def window_min(time, values, start, end):
+    return -window_max(time, -values, start, end)
+
+
+def at(time, values, moment):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:g} s is outside the run")
+    return float(np.interp(moment, time, values))
+
+
+# figures
+
+def worst(values, key=max):
+    values = list(values)
+    if not values:
+        raise MeasureError("nothing to pick the worst of")
+    if any(not np.isfinite(value) for value in values):
+        raise MeasureError("a value is not a number")
+    return key(values)
+
+
+def on_voltage(time, tx, pmut, windows):
+    """Largest voltage across the switch inside the edge windows."""
+    return worst(window_max(time, np.abs(tx - pmut), start, end) for start, end in windows)
+
+
+def rise_time(time, values, low, high, start):
+    """10-90 % time of the first rise from low to high after start."""
+    t10 = crossing(time, values, low + 0.1 * (high - low), start, True)
+    t90 = crossing(time, values, low + 0.9 * (high - low), t10, True)
+    return t90 - t10
+
+
+def spike_peak(time, values, moments, settle):
+    """Largest departure from the level just before each moment, within settle after it."""
+    peaks = []
+    for moment in moments:
+        base = at(time, values, moment - 1e-9)
+        inside = (time >= moment) & (time <= moment + settle)
+        if not np.any(inside):
+            raise MeasureError(f"no point after {moment:g} s")
+        peaks.append(float(np.max(np.abs(values[inside] - base))))
+    return worst(peaks)
+
+
+def settle_time(time, values, target, tolerance, start):
+    """Time after start from which values stay within tolerance of target."""
+    outside = np.nonzero((np.abs(values - target) > tolerance) & (time >= start))[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == time.size - 1:
+        raise MeasureError(f"not within {tolerance:g} of {target:g} by the end of the run")
+    return float(time[outside[-1] + 1] - start)
+
+
+# netlist walk for the oxide figure
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.split("\n"):
+        line = re.sub(r"\s\$\s.*$|;.*$", "", raw).rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    """{name: (ports, [(instance, nodes, model)])} of every .subckt, and the top-level instances."""
+    found, inside, top = {}, None, []
+    for line in _logical_lines(re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)):
+        words = [word for word in WORD.findall(re.sub(r"\s*=\s*", "=", line)) if word.lower() != "params:"]
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = words[1].lower()
+            found[inside] = ([w.lower() for w in words[2:] if "=" not in w], [])
+        elif first.startswith(".ends"):
+            inside = None
+        elif first[0] == "x":
+            plain = [w.lower() for w in words[1:] if "=" not in w]
+            entry = (first, plain[:-1], plain[-1])
+            (found[inside][1] if inside else top).append(entry)
+    return found, top
+
+
+def mosfets(text, instance):
+    """(path, drain, gate, source, bulk) vector names of every kit MOSFET under the top-level instance."""
+    found, top = subcircuits(text)
+    chosen = [entry for entry in top if entry[0] == instance.lower()]
+    if not chosen:
+        raise MeasureError(f"no top-level instance {instance}")
+    devices = []
+
+    def walk(name, nodes, model, path):
+        if MOSFET.fullmatch(model):
+            if len(nodes) != 4:
+                raise MeasureError(f"{path}: a MOSFET with {len(nodes)} nodes")
+            devices.append((path, *nodes))
+            return
+        if model not in found:
+            raise MeasureError(f"{path}: no subcircuit {model}")
+        ports, inner = found[model]
+        if len(ports) != len(nodes):
+            raise MeasureError(f"{path}: {len(nodes)} nodes for the {len(ports)} ports of {model}")
+        mapping = dict(zip(ports, nodes))
+        for child, child_nodes, child_model in inner:
+            named = [mapping.get(node, node if node in ("0", "gnd") else f"{path}.{node}") for node in child_nodes]
+            walk(child, named, child_model, f"{path}.{child}")
+
+    name, nodes, model = chosen[0]
+    walk(name, nodes, model, name)
+    if not devices:
+        raise MeasureError(f"no MOSFET under {instance}")
+    return devices
+
+
+def oxide(vectors, devices, start=0.0):
+    """(volts, device, pair) of the largest gate-source, gate-drain or gate-bulk voltage after start."""
+    time = vector(vectors, "time")
+    after = time >= start
+    largest = (-1.0, "", "")
+    for path, drain, gate, source, bulk in devices:
+        gate_volts = vector(vectors, gate)[after]
+        for pair, other in (("gs", source), ("gd", drain), ("gb", bulk)):
+            volts = float(np.max(np.abs(gate_volts - vector(vectors, other)[after])))
+            if volts > largest[0]:
+                largest = (volts, path, pair)
+    return largest
+
+
+# benches
+
+def _edge_windows(time, source, high, after=10e-9):
+    return [(start, end + after, rising) for start, end, rising in edges(time, source, high)]
+
+
+def tx_edge(folder, vdd5):
+    data = read_table(Path(folder) / "tx_edge.txt")
+    time = data["time"]
+    volts, rises = [], []
+    for side in "pn":
+        windows = _edge_windows(time, vector(data, f"pulse_{side}"), vdd5)
+        if len(windows) != 2:
+            raise MeasureError(f"side {side}: {len(windows)} pulser edges, expected one each way")
+        volts.append(on_voltage(time, vector(data, f"tx{side}"), vector(data, f"pmut{side}"), [w[:2] for w in windows]))
+        start = next(w[0] for w in windows if w[2])
+        rises.append(rise_time(time, vector(data, f"pmut{side}"), 0.0, vdd5, start - 5e-9))
+    return {"von_v": worst(volts), "rise_ns": worst(rises) * 1e9}
+
+
+def spike(folder, vdd5):
+    data = read_table(Path(folder) / "spike.txt")
+    time = data["time"]
+    peaks = []
+    for side in "pn":
+        moments = [start for start, _, _ in edges(time, vector(data, f"pulse_{side}"), vdd5)]
+        if len(moments) != 2:
+            raise MeasureError(f"side {side}: {len(moments)} pulser edges, expected one each way")
+        peaks.append(spike_peak(time, vector(data, f"rx{side}"), moments, 200e-9))
+    return {"peak_mv": worst(peaks) * 1e3}
+
+
+def system(folder, vdd5, vdd18):
+    folder = Path(folder)
+    vectors = read_raw(folder / "system.raw")
+    time = vector(vectors, "time")
+    request = vector(vectors, "tx_req_level")
+    ready = vector(vectors, "tx_ready")
+    figures = {}
+
+    # every pulse starts with tx_ready high, as the interface demands
+    windows, violations = [], 0
+    for side in "pn":
+        for start, end, rising in _edge_windows(time, vector(vectors, f"pulse_{side}"), vdd5):
+            windows.append((side, start, end))
+            if rising and at(time, ready, start) < 0.5 * vdd18:
+                violations += 1
+    if violations:
+        raise MeasureError(f"{violations} pulses started without tx_ready; the bench breaks the interface")
+    if not windows:
+        raise MeasureError("the pulser never moved")
+    figures["tx_on_v"] = worst(
+        window_max(time, np.abs(vector(vectors, f"tx{side}") - vector(vectors, f"pmut{side}")), start, end)
+        for side, start, end in windows)
+
+    # bootstrap from 1 us after each request until the request falls
+    requests = high_spans(time, request, 0.5 * vdd18)
+    if not requests:
+        raise MeasureError("tx_req never rose")
+    figures["boot_vgs_v"] = worst((
+        window_min(time, vector(vectors, f"xdut.xtx_{side}.g") - vector(vectors, f"pmut{side}"), rise + 1e-6, fall)
+        for rise, fall in requests for side in "pn"), min)
+
+    devices = mosfets((folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text(), "xdut")
+    volts, device, pair = oxide(vectors, devices)
+    figures["oxide_v"] = volts
+    figures["oxide_devices"] = len(devices)
+    print(f"largest oxide voltage on {device} ({pair})")
+
+    dips = [window_min(time, vector(vectors, f"xdut.xtx_{side}.g"), time[0], time[-1]) for side in "pn"]
+    figures["g_dip_mv"] = max(0.0, -worst(dips, min)) * 1e3
+
+    charger = [window_max(time, vector(vectors, f"xdut.xtx_{side}.g"), time[0], time[-1]) for side in "pn"]
+    figures["charger_drain_v"] = worst(charger)
+
+    # settling of the receive pins after the last return to receive
+    back = requests[-1][1]
+    figures["rx_settle_us"] = worst(settle_time(time, vector(vectors, f"rx{side}"), 0.9, 1e-3, back) for side in "pn") * 1e6
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the figures of one SUCRE bench run.")
+    parser.add_argument("bench", choices=["tx_edge", "spike", "system"])
+    parser.add_argument("folder")
+    parser.add_argument("--vdd5", type=float, required=True)
+    parser.add_argument("--vdd18", type=float, default=1.8)
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.bench == "system":
+            figures = system(arguments.folder, arguments.vdd5, arguments.vdd18)
+        else:
+            figures = globals()[arguments.bench](arguments.folder, arguments.vdd5)
+    except (MeasureError, OSError) as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
