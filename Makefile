@@ -9,7 +9,7 @@ HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := sucre_ls sucre_tx sucre_rx sucre_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists rtl synth logic test system clean
+.PHONY: all netlists rtl synth logic test system check clean
 
 all: netlists rtl synth
 
@@ -60,3 +60,8 @@ system: all
 
 clean:
 	rm -rf build
+
+# The project's test command: own tests, then the whole sign-off.
+check: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sucre.toml
