@@ -6,12 +6,13 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
+comma := ,
 CELLS := sucre_ls sucre_tx sucre_rx sucre_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists rtl synth logic test system check clean
 
-all: netlists rtl synth
+all: netlists rtl synth build/system_save.spice
 
 netlists: $(NETLISTS)
 
@@ -65,3 +66,7 @@ clean:
 check: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/sucre.toml
+
+# The system bench saves only the IP's MOSFET terminals and its own probes.
+build/system_save.spice: benches/system.sp cells/sucre_core.spice $(NETLISTS) tools/measure.py
+	$(PYTHON) tools/measure.py saves $(subst $(eval) ,$(comma),benches/system.sp cells/sucre_core.spice $(NETLISTS)) > $@

@@ -67,6 +67,7 @@ clow_p pmut_low_p 0 2f
 clow_n pmut_low_n 0 2f
 
 * A 1 ns step limit is enough here, since this bench measures no spike.
+.include build/system_save.spice
 .control
 tran 0.5n 46u 0 1n
 write system.raw

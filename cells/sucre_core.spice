@@ -3,8 +3,10 @@
 + pmut_low_p pmut_low_n vdd18 vdd5 vss
 
 * level shifters, one per sequencer output
+* The series and shunt gates both rise slowly, so that whichever closes second at count 1
+* discharges the PMUT pin gently and CB kicks G only a few millivolts below ground.
 xls_shunt shunt_on shunt_fast shunt_fast_b shunt_gate vdd18 vdd5 vss sucre_ls
-xls_rx rx_on rx_gate rx_gate_b rx_slow vdd18 vdd5 vss sucre_ls
+xls_rx rx_on rx_fast rx_gate_b rx_gate vdd18 vdd5 vss sucre_ls
 xls_well well_rx well_gate well_gate_b well_slow vdd18 vdd5 vss sucre_ls
 xls_dis boot_dis dis dis_b dis_slow vdd18 vdd5 vss sucre_ls
 xls_chg boot_chg chg chg_b chg_slow vdd18 vdd5 vss sucre_ls

@@ -6,8 +6,9 @@
 // whenever the request changes, and count 5 is left only after both PMUT pins
 // have read low for a whole dwell, so a pulse in flight always ends before the
 // bootstrap is discharged. Each output is decoded from the next count into its
-// own flop, and rst_n clears everything to receive at once and is released on
-// a clock edge.
+// own flop. rst_n puts the switch at count 1 at once (shunt and series switch
+// both on, bootstrap discharged), and after its release on a clock edge the
+// counter steps down to receive like any other exit.
 
 `timescale 1ns / 1ps
 
@@ -26,6 +27,7 @@ module sucre_seq (
 );
 
     localparam logic [2:0] COUNT_RX = 3'd0;
+    localparam logic [2:0] COUNT_RESET = 3'd1;
     localparam logic [2:0] COUNT_TX = 3'd5;
     localparam logic [1:0] DWELL_LAST = 2'd3;
     localparam logic [4:0] READY_CYCLES = 5'd16;
@@ -75,7 +77,7 @@ module sucre_seq (
 
     always_ff @(posedge clk or negedge reset_sync)
         if (!reset_sync) begin
-            count        <= COUNT_RX;
+            count        <= COUNT_RESET;
             dwell        <= 2'd0;
             request_last <= 1'b0;
         end else begin
@@ -97,9 +99,10 @@ module sucre_seq (
             default: decoded = 5'b11110;
         endcase
 
-    // Outputs that are high in receive come out of reset set, the rest cleared.
+    // Reset holds the PMUT pin through both RX switches while G discharges,
+    // because G's fall kicks the pin below ground through CB once MT is off.
     always_ff @(posedge clk or negedge reset_sync)
-        if (!reset_sync) {shunt_on, rx_on, well_rx, boot_dis, boot_chg} <= 5'b01110;
+        if (!reset_sync) {shunt_on, rx_on, well_rx, boot_dis, boot_chg} <= 5'b11110;
         else             {shunt_on, rx_on, well_rx, boot_dis, boot_chg} <= decoded;
 
     // transmit ready

@@ -81,10 +81,11 @@ module sucre_seq_tb;
         tx_req = 1'b0;
         pmut_low_p = 1'b1;
         pmut_low_n = 1'b1;
-        #1 check(row_of({shunt_on, rx_on, well_rx, boot_dis, boot_chg}) == 0, "reset did not clear to receive at once");
+        #1 check(row_of({shunt_on, rx_on, well_rx, boot_dis, boot_chg}) == 1, "reset did not go to row 1 at once");
         cycles(3);
+        check(row == 1, "not held at row 1 during reset");
         #4 rst_n = 1'b1;
-        cycles(4);
+        cycles(10);
         check(row == 0, "not in receive after reset");
     endtask
 
