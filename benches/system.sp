@@ -6,15 +6,15 @@ vdd5 vdd5 0 {vdd5}
 vss vss 0 0
 
 * Schedule (us): reset until 0.1. (a) request at 0.5, a 10 us differential burst at 1 MHz
-* from 2, request drops at 12.3. (b) request at 14, drops at 16.25 in the middle of a txp pulse.
-* (c) request at 18, two pulses, request drops at 19.99 just before the next pulse would start,
-* which the pulser then withholds. (d) request at 22, reset at 23.5 with the pulser idle.
+* from 2, request drops at 12.3. (b) request at 16, drops at 18.25 in the middle of a txp pulse.
+* (c) request at 22, two pulses, request drops at 23.99 just before the next pulse would start,
+* which the pulser then withholds. (d) request at 28, reset at 29.5 with the pulser idle.
 * Then 22 us of receive for the front end's bias to settle.
 vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
-vrst rst_src 0 pwl(0 0 0.1u 0 0.1005u {vdd} 23.5u {vdd} 23.5005u 0 23.6u 0 23.6005u {vdd})
-vreq req_src 0 pwl(0 0 0.5u 0 0.5005u {vdd} 12.3u {vdd} 12.3005u 0 14u 0 14.0005u {vdd}
-+ 16.25u {vdd} 16.2505u 0 18u 0 18.0005u {vdd} 19.99u {vdd} 19.9905u 0 22u 0 22.0005u {vdd}
-+ 23.5u {vdd} 23.5005u 0)
+vrst rst_src 0 pwl(0 0 0.1u 0 0.1005u {vdd} 29.5u {vdd} 29.5005u 0 29.6u 0 29.6005u {vdd})
+vreq req_src 0 pwl(0 0 0.5u 0 0.5005u {vdd} 12.3u {vdd} 12.3005u 0 16u 0 16.0005u {vdd}
++ 18.25u {vdd} 18.2505u 0 22u 0 22.0005u {vdd} 23.99u {vdd} 23.9905u 0 28u 0 28.0005u {vdd}
++ 29.5u {vdd} 29.5005u 0)
 rclk clk_src clk 100
 rrst rst_src rst_n 100
 rreq req_src tx_req_level 100
@@ -27,15 +27,15 @@ vpulse_p pulse_p 0 pwl(0u 0 2u 0 2.025u {vdd5} 2.5u {vdd5} 2.525u 0 3u 0 3.025u 
 + 3.5u {vdd5} 3.525u 0 4u 0 4.025u {vdd5} 4.5u {vdd5} 4.525u 0 5u 0 5.025u {vdd5} 5.5u {vdd5}
 + 5.525u 0 6u 0 6.025u {vdd5} 6.5u {vdd5} 6.525u 0 7u 0 7.025u {vdd5} 7.5u {vdd5} 7.525u 0 8u 0
 + 8.025u {vdd5} 8.5u {vdd5} 8.525u 0 9u 0 9.025u {vdd5} 9.5u {vdd5} 9.525u 0 10u 0
-+ 10.025u {vdd5} 10.5u {vdd5} 10.525u 0 11u 0 11.025u {vdd5} 11.5u {vdd5} 11.525u 0 15u 0
-+ 15.025u {vdd5} 15.5u {vdd5} 15.525u 0 16u 0 16.025u {vdd5} 16.5u {vdd5} 16.525u 0 19u 0
-+ 19.025u {vdd5} 19.5u {vdd5} 19.525u 0)
++ 10.025u {vdd5} 10.5u {vdd5} 10.525u 0 11u 0 11.025u {vdd5} 11.5u {vdd5} 11.525u 0 17u 0
++ 17.025u {vdd5} 17.5u {vdd5} 17.525u 0 18u 0 18.025u {vdd5} 18.5u {vdd5} 18.525u 0 23u 0
++ 23.025u {vdd5} 23.5u {vdd5} 23.525u 0)
 vpulse_n pulse_n 0 pwl(0u 0 2.5u 0 2.525u {vdd5} 3u {vdd5} 3.025u 0 3.5u 0 3.525u {vdd5}
 + 4u {vdd5} 4.025u 0 4.5u 0 4.525u {vdd5} 5u {vdd5} 5.025u 0 5.5u 0 5.525u {vdd5} 6u {vdd5}
 + 6.025u 0 6.5u 0 6.525u {vdd5} 7u {vdd5} 7.025u 0 7.5u 0 7.525u {vdd5} 8u {vdd5} 8.025u 0
 + 8.5u 0 8.525u {vdd5} 9u {vdd5} 9.025u 0 9.5u 0 9.525u {vdd5} 10u {vdd5} 10.025u 0 10.5u 0
-+ 10.525u {vdd5} 11u {vdd5} 11.025u 0 11.5u 0 11.525u {vdd5} 12u {vdd5} 12.025u 0 15.5u 0
-+ 15.525u {vdd5} 16u {vdd5} 16.025u 0 19.5u 0 19.525u {vdd5} 20u {vdd5} 20.025u 0)
++ 10.525u {vdd5} 11u {vdd5} 11.025u 0 11.5u 0 11.525u {vdd5} 12u {vdd5} 12.025u 0 17.5u 0
++ 17.525u {vdd5} 18u {vdd5} 18.025u 0 23.5u 0 23.525u {vdd5} 24u {vdd5} 24.025u 0)
 rsource_p pulse_p txp 50
 rsource_n pulse_n txn 50
 
@@ -69,7 +69,7 @@ clow_n pmut_low_n 0 2f
 * A 1 ns step limit is enough here, since this bench measures no spike.
 .include build/system_save.spice
 .control
-tran 0.5n 46u 0 1n
+tran 0.5n 52u 0 1n
 write system.raw
 .endc
 .end

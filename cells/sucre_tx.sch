@@ -365,8 +365,8 @@ N 1420 500 1440 500 {lab=vss}
 C {devices/lab_pin.sym} 1440 500 0 1 {name=l_189 sig_type=std_logic lab=vss}
 T {2u/0.5u} 1460 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 330 0 0 {name=MGP
-L=2
-W=1
+L=0.5
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -385,7 +385,7 @@ N 1880 330 1860 330 {lab=mbn_g_b}
 C {devices/lab_pin.sym} 1860 330 0 0 {name=l_197 sig_type=std_logic lab=mbn_g_b}
 N 1920 330 1940 330 {lab=vdd5}
 C {devices/lab_pin.sym} 1940 330 0 1 {name=l_199 sig_type=std_logic lab=vdd5}
-T {1u/2u: MBN turns on over tens of ns, so MT stays on while G falls and the pin is not kicked below ground} 1960 270 0 0 0.2 0.2 {}
+T {4u/0.5u: MBN on within a few ns} 1960 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 500 0 0 {name=MGN
 L=1
 W=1
@@ -477,3 +477,9 @@ C {devices/lab_pin.sym} 850 710 0 1 {name=l_252 sig_type=std_logic lab=pmut}
 N 850 790 850 810 {lab=vss}
 C {devices/lab_pin.sym} 850 810 0 1 {name=l_254 sig_type=std_logic lab=vss}
 T {estimated wire load} 870 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -280 0 0 {name=CBB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+N 3400 -310 3400 -330 {lab=boot_b}
+C {devices/lab_pin.sym} 3400 -330 0 1 {name=l_cbb_top sig_type=std_logic lab=boot_b}
+N 3400 -250 3400 -230 {lab=vss}
+C {devices/lab_pin.sym} 3400 -230 0 1 {name=l_cbb_bottom sig_type=std_logic lab=vss}
+T {16u x 16u, 0.5 pF: holds boot_b within the rails while it floats between the phases} 3460 -300 0 0 0.2 0.2 {}

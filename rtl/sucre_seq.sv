@@ -29,7 +29,8 @@ module sucre_seq (
     localparam logic [2:0] COUNT_RX = 3'd0;
     localparam logic [2:0] COUNT_RESET = 3'd1;
     localparam logic [2:0] COUNT_TX = 3'd5;
-    localparam logic [1:0] DWELL_LAST = 2'd3;
+    localparam logic [6:0] DWELL_LAST = 7'd3;
+    localparam logic [6:0] RINGDOWN_LAST = 7'd127;
     localparam logic [4:0] READY_CYCLES = 5'd16;
 
     // reset release
@@ -57,28 +58,31 @@ module sucre_seq (
 
     // step counter
     logic [2:0] count, count_next;
-    logic [1:0] dwell, dwell_next;
+    logic [6:0] dwell, dwell_next, dwell_last;
     logic dwell_restart, step;
 
     always_comb begin
+        // On the way out, count 1 holds for 128 cycles, so the PMUT rings down
+        // into the shunt instead of swinging the open RX pin below ground.
+        dwell_last = (count == 3'd1 && !request) ? RINGDOWN_LAST : DWELL_LAST;
+
         // At count 5 going down, any cycle with a pin not low starts the dwell again.
         dwell_restart = (request != request_last) ||
                         (count == COUNT_TX && !request && !pins_low);
-        step = !dwell_restart && dwell == DWELL_LAST &&
+        step = !dwell_restart && dwell == dwell_last &&
                (request ? count != COUNT_TX : count != COUNT_RX);
 
         count_next = count;
         if (step) count_next = request ? count + 3'd1 : count - 3'd1;
 
-        dwell_next = 2'd0;
-        if (!dwell_restart && !step && dwell != DWELL_LAST) dwell_next = dwell + 2'd1;
-        if (!dwell_restart && !step && dwell == DWELL_LAST) dwell_next = DWELL_LAST;
+        dwell_next = 7'd0;
+        if (!dwell_restart && !step) dwell_next = dwell >= dwell_last ? dwell_last : dwell + 7'd1;
     end
 
     always_ff @(posedge clk or negedge reset_sync)
         if (!reset_sync) begin
             count        <= COUNT_RESET;
-            dwell        <= 2'd0;
+            dwell        <= 7'd0;
             request_last <= 1'b0;
         end else begin
             count        <= count_next;

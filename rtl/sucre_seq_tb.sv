@@ -20,6 +20,7 @@ module sucre_seq_tb;
     int row = 0;          // row of the table the outputs show, -1 if none
     int row_last = 0;
     int held = 0;         // cycles the current row has been held
+    localparam int RINGDOWN = 128;
     string scenario = "start";
 
     function automatic int row_of(logic [4:0] outputs);
@@ -55,6 +56,7 @@ module sucre_seq_tb;
             check(row - row_last <= 1 && row_last - row <= 1, "a row skipped");
             if (row != row_last) begin
                 check(held >= 4, "dwell shorter than four cycles");
+                if (row_last == 1 && row == 0) check(held >= RINGDOWN, "ring-down hold at row 1 cut short");
                 held = 1;
             end else held++;
         end else held = 1;
@@ -85,8 +87,7 @@ module sucre_seq_tb;
         cycles(3);
         check(row == 1, "not held at row 1 during reset");
         #4 rst_n = 1'b1;
-        cycles(10);
-        check(row == 0, "not in receive after reset");
+        wait_row(0, RINGDOWN + 20);
     endtask
 
     // Walks one way from the current row and checks each row in turn and its dwell.
@@ -96,7 +97,7 @@ module sucre_seq_tb;
         for (int r = from + step; r != to + step; r += step) begin
             int n;
             n = 0;
-            while (row == r - step && n < 40) begin
+            while (row == r - step && n < 300) begin
                 @(sampled);
                 n++;
             end
