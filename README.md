@@ -1,0 +1,102 @@
+# SUCRE
+
+SUCRE is a differential single-pole double-throw transmit/receive switch for one channel of a
+wearable ultrasound chip in SKY130. It connects the two electrodes of a bimorph PMUT either to a
+0 to 5 V pulser or to a 1.8 V receive front end. Each side has a bootstrapped NMOS transmit switch
+and a series-shunt receive switch. Level shifters carry the commands of a small SystemVerilog
+sequencer from 1.8 V to 5 V, and a sense cell on each PMUT pin tells the sequencer when the pin
+is back near ground.
+
+```
+  txp ──50 Ω pulser── MT_P ──┬── pmutp ── MR_P ──┬── rxp (front end, 0.9 V bias)
+                  G_P ─┤CB_P├─┘      │            MS_P
+         MC_P, boot_b pair, wells    sense_P      │
+                                     │           vss
+  tx_req, clk, rst_n ─► sequencer ─► kit buffers ─► level shifters
+                          ▲  shunt_on, rx_on, well_rx, boot_dis, boot_chg
+                          └── pmut_low_p, pmut_low_n
+  txn ──── (mirror image) ──── pmutn ── MR_N ── rxn
+```
+
+The bootstrap capacitor CB is charged from vdd5 through the native device MC and then holds a
+fixed gate-source voltage on MT while its source follows the pulse. The sequencer steps through
+six counts with a dwell of four 50 MHz cycles each. It closes the shunts before the series
+switches open, moves the wells before either switch conducts, and keeps four cycles of dead time
+between discharging and charging the bootstrap.
+
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| txp, txn | input | 0 to vdd5 | pulser, 50 Ω source, 20 ns edges |
+| pmutp, pmutn | inout | 0 to vdd5 | PMUT electrodes, 20 pF each |
+| rxp, rxn | output | 0 to 1.8 V | front-end inputs, 2 pF each, biased at 0.9 V by the front end |
+| tx_req | input | 1.8 V | high requests transmit |
+| clk | input | 1.8 V | 50 MHz |
+| rst_n | input | 1.8 V | asynchronous reset, low active |
+| tx_ready | output | 1.8 V | bootstrap charged, the pulser may fire |
+| vdd18, vdd5, vss | supply | | 1.8 V and 5 V, each within 10 % |
+
+The pulser must obey three rules. It stays low until tx_ready is high. It never starts a rising
+edge once tx_req has fallen, and tx_ready falls together with tx_req to tell it so (a pulse
+already under way may finish). rst_n is asserted only while the pulser is idle, because only a
+running clock can order the exit from a pulse.
+
+A transmit request takes about 0.5 us to reach count 5 and tx_ready follows 16 cycles later. If
+tx_req falls during a pulse, SUCRE stays in transmit until both PMUT pins have read low for a
+whole dwell. On the way out it holds count 1 for 128 cycles, so the PMUT rings down into the
+shunt. A reset puts the switch at count 1 at once and it then steps to receive the same way. The
+front end's bias (100 kΩ in the benches) then needs about 18 us to settle the receive pins within
+1 mV.
+
+## Results
+
+Schematic with junction areas and estimated wire loads. The layout is not drawn yet, so no
+figure is from extracted transistors. Every figure comes from `signoff run signoff/sucre.toml`
+on this commit: the rows from the table it writes in `build/signoff/sucre/spec/`, and the
+figures without a limit from the system bench's output in the same run. The spike is far below
+its limit on the schematic because MR's drain-source capacitance is tiny, so the extracted wiring
+between the PMUT and RX nets will set the real figure.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| On-voltage across MT during an edge (tx_edge.von_v) | at most 0.3 V | 0.081 V | 0.074 V | 0.096 V |
+| TX 10-90 % rise into 20 pF (tx_edge.rise_ns) | at most 24 ns | 20.1 ns | 20.1 ns | 20.1 ns |
+| Worst on-voltage over the burst, sequencer in the loop (system.tx_on_v) | at most 0.3 V | 0.081 V | 0.074 V | 0.096 V |
+| Largest oxide voltage, every MOSFET (system.oxide_v) | at most 5.6 V | 5.08 V | 4.59 V | 5.58 V |
+| Lowest bootstrap voltage (system.boot_vgs_v) | at least 3.0 V | 4.36 V | 3.87 V | 4.89 V |
+| RX on-resistance at 0.9 V (rx_ron.ron_ohm) | at most 100 Ω | 21.0 Ω | 21.6 Ω | 22.6 Ω |
+| Spike at an RX output, worst of 10 mismatch samples (spike.peak_mv) | at most 2 mV (0.5 mV stretch) | 0.0005 mV | 0.0003 mV | 0.0025 mV |
+| RX-mode current, clock stopped (idle.iq_ua) | at most 2 uA at tt | 0.004 uA | | |
+| Deepest dip of G below ground (system.g_dip_mv) | | 44 mV | 41 mV | 44 mV |
+| Peak of G against the substrate, MC's drain (system.charger_drain_v) | | 9.42 V | 8.42 V | 10.45 V |
+| RX settling to 1 mV of 0.9 V after transmit (system.rx_settle_us) | | 18.3 us | 18.5 us | 19.7 us |
+
+## Use
+
+The main job, the whole switch with its sequencer at the typical corner:
+
+    make system
+
+The tests, the project's own and then the whole sign-off:
+
+    make check
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the chip machines, which holds the
+figures to the locked limits of the specification in `signoff/sucre.limits.toml`. Only
+`SIGNOFF PASS`, its last line, means signed off. `signoff/pending` lists every row, cell and
+planted fault that is not met or not built yet, with its reason, and CI prints it.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | xschem schematics and symbols of the leaf blocks, and the core netlist |
+| rtl/ | the sequencer and its self-checking testbench |
+| benches/ | ngspice decks of the sign-off benches |
+| tools/ | measurements of the benches, and the netlister of the synthesised sequencer |
+| tests/ | known-answer tests of the measurements |
+| doc/ | design review findings and design failures |
+| signoff/ | sign-off configuration, locked limits and the pending list |

@@ -1,0 +1,93 @@
+# Design failures
+
+Each entry is a failure met while bringing up the switch, with what caused it and what fixed it.
+Figures come from the runs named in each entry, on the schematic with estimated wire loads.
+
+## PMUT ring-down swings the receive pin below ground
+
+**Seen.** The system bench at ff_hot (`signoff sim signoff/sucre.toml system --corner ff_hot`)
+gave 5.64 V gate-source on MR after the burst. The shunt released 80 ns after the series switch
+closed, while the PMUT was still ringing from the burst. Its motional current (about 20 uA at
+1 MHz into 22 pF) swung the receive pin 0.14 V below ground, under a series gate at vdd5.
+
+**Cause.** A burst at resonance leaves the PMUT ringing for a few microseconds. With the pin free
+in receive, nothing absorbs that current, and the 5.6 V row leaves only 0.1 V below ground at
+5.5 V.
+
+**Fix.** On the way out, the sequencer holds count 1 (shunt and series switch both on) for 128
+cycles (2.56 us, two ring-down time constants of a Q of 4 at 1 MHz). The ring-down current flows
+into the shunt. The front end needs about 17 us to re-bias anyway, so the hold costs no receive
+time. The receive pins then stay within 26 mV of ground at ff_hot.
+
+## A strong motional branch in the first PMUT model
+
+**Seen.** The first PMUT model (coupling k2 near 9 %, Q of 10) left the pins at -0.6 V and
++3 V after the burst at tt, with G kicked 140 mV below ground at count 1.
+
+**Cause.** The model, not the switch. A tissue-loaded bimorph PMUT couples a few percent and has
+a Q of a few.
+
+**Fix.** The bench's PMUT electrode now has k2 of 2 % and a Q of 4 at 1 MHz (Cm 0.41 pF, Lm 62 mH,
+Rm 97 kohm beside its 20 pF). The values are stated in `benches/board.spice` and in the datasheet.
+A PMUT with a higher Q needs a longer ring-down hold.
+
+## Discharging G kicks the floating PMUT pin below ground
+
+**Seen.** System bench at tt. At count 3, G falls from about 4.5 V to 0 in a few nanoseconds.
+Once MT turns off, the rest of the fall couples through CB onto the floating pin, which ends
+0.3 to 0.4 V below ground. A reset in transmit changed every output at once, so MR's gate rose
+to vdd5 over that pin: 5.26 V gate-source at tt, about 5.9 V expected at ff_hot.
+
+**Cause.** The reset state was receive (series switch on, shunt off), so nothing clamped the pin
+while G discharged.
+
+**Fix.** A reset now puts the sequencer at count 1, with both RX switches on and the bootstrap
+discharged. The pin is held at ground through MR and MS while G falls. After the release the
+counter steps down to receive through the ring-down hold. The pin kick at a normal exit is left
+as it is, since the pin is clamped at count 1 before MR's gate is high.
+
+## Series switch closing on a pin away from ground
+
+**Seen.** At the normal exit, MR closes at count 1 while MS is on, and the pin may sit anywhere
+between -0.4 V and a few hundred millivolts. A fast series gate dumped that charge in about a
+nanosecond, which kicks G through CB in the same way as DR1.
+
+**Fix.** MR's gates are driven from the slow output of their level shifter too, like the shunt
+gates, so whichever switch closes second at count 1 discharges the pin gently. The deepest dip of
+G is 44 mV at ff_hot and 44 mV at tt.
+
+## boot_b pushed above vdd5 at a reset
+
+**Seen.** System bench at ff_hot, reset in transmit. boot_b reached 5.97 V (clamped by MBP's
+drain junction) and MBN's gate-drain voltage 5.62 V.
+
+**Cause.** chg falls and dis rises together at a reset. MBP turns off first and leaves boot_b
+floating at vdd5. MBN's gate then rises, and its 200 um of gate-drain overlap lifts boot_b before
+MBN conducts.
+
+**Fix.** A 0.5 pF MIM capacitor (CBB) holds boot_b. It now peaks at 5.60 V, and the worst oxide
+voltage at ff_hot is 5.58 V, on the NAND that drives MBN.
+
+**Tried first.** A slower MBN turn-on (MGP at 1u/2u), which was meant to soften the G discharge,
+left boot_b floating longer and raised MBN's gate-drain voltage. It was reverted.
+
+## Level shifter latch node kicked below ground
+
+**Seen.** The level shifter's own bench at ff_hot. A pull-down driven straight from the input
+left its latch node floating as it released, and its gate edge kicked the node to -0.24 V, so
+the opposite latch PMOS saw 5.74 V.
+
+**Fix.** Each pull-down gate is released late through 147 kohm of res_xhigh_po, and thick NMOS
+cascodes with their gates on vdd18 keep the pull-down's edge off the latch. The worst oxide
+voltage in the cell is 5.53 V at ff_hot.
+
+## PW to deep n-well junction model stops the transient
+
+**Seen.** The kit's `sky130_fd_pr__model__parasitic__diode_pw2dn` stops any transient in ngspice 45
+with "timestep too small" as soon as the voltage across it moves, even alone with a resistor. A
+copy of the model without its 900 pOhm series resistance runs.
+
+**Workaround.** The PW to deep n-well junction of each TX half is a 110 fF capacitor (an
+estimated 400 um2 and 80 um of well at about 2.5 V of reverse bias). The deep n-well to substrate
+diode keeps the kit's model, which runs because its voltage never moves (the deep n-well is on
+vdd5, a DC source in every bench). A bench that ramps vdd5 would stop in the same way.
