@@ -105,6 +105,16 @@ module sucre_seq_tb;
         end
     endtask
 
+    // Resets once the walk in the given direction reaches row k, then checks a full entry.
+    task automatic reset_at_row(int k, logic going_up, int settle);
+        tx_req = going_up;
+        wait_row(k);
+        cycles(settle);
+        reset_to_rx();
+        tx_req = 1'b1;
+        walk(0, 5);
+    endtask
+
     // After a reversal at row `from`, the synchroniser lets at most one more
     // step go the old way before the rows are retraced to `to`.
     task automatic retrace(int from, int to);
@@ -225,21 +235,11 @@ module sucre_seq_tb;
         for (int k = 0; k <= 5; k++) begin
             scenario = $sformatf("reset at row %0d going up", k);
             reset_to_rx();
-            tx_req = 1'b1;
-            wait_row(k);
-            cycles(2);
-            reset_to_rx();
-            tx_req = 1'b1;
-            walk(0, 5);
+            reset_at_row(k, 1'b1, 2);
 
             scenario = $sformatf("reset at row %0d going down", k);
             cycles(20);
-            tx_req = 1'b0;
-            wait_row(k);
-            cycles(1);
-            reset_to_rx();
-            tx_req = 1'b1;
-            walk(0, 5);
+            reset_at_row(k, 1'b0, 1);
             tx_req = 1'b0;
             walk(5, 0);
         end
