@@ -1,7 +1,10 @@
 # Design failures
 
 Each entry is a failure met while bringing up the switch, with what caused it and what fixed it.
-Figures come from the runs named in each entry, on the schematic with estimated wire loads.
+Figures are on the schematic with estimated wire loads. System bench figures come from
+`signoff sim signoff/sucre.toml system --corner CORNER` at the corner named, and the level
+shifter and TX half figures from their own block decks, which were run outside the project and
+are not kept.
 
 ## PMUT ring-down swings the receive pin below ground
 
