@@ -35,10 +35,12 @@ name the figure that tracks them where there is one.
      - A reset that jumps the counter from receive to count 4, and a stopped clock that leaves
        G, boot_b and the wells floating.
      - serious
-     - rst_n clears every flop of the sequencer to the receive state asynchronously and is
-       released on a clock edge. The boot_b pair has its own non-overlap in the 5 V domain, so
-       a reset in transmit with the pulser idle is safe. A reset during a pulse is outside the
-       interface.
+     - rst_n sets the sequencer asynchronously and is released on a clock edge. The review
+       chose the receive state. Simulation then showed that a reset from transmit kicks the
+       pin below ground while MR's gate rises (see the design failures), so the reset state is
+       count 1, with both RX switches on, and the counter steps down to receive after its
+       release. The boot_b pair has its own non-overlap in the 5 V domain. A reset during a
+       pulse is outside the interface.
      - System bench phase (d), reset in transmit with the pulser idle. Logic testbench reset at
        every count, going up and going down.
    * - DR4
@@ -92,7 +94,7 @@ name the figure that tracks them where there is one.
        take about 35 minutes.
      - minor
      - The system bench uses a 1 ns step limit.
-     - CI time, measured at the end of each CI run
+     - CI time. A clean-clone ``.ci/run`` of this version took 12 minutes on 8 cores.
    * - R2-1
      - At count 5 with tx_ready high, tx_req falls just before a clock edge and the pulser,
        never told to stop, starts a 500 ns pulse 10 ns later. The synchronised pin bits still
