@@ -6,7 +6,6 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-comma := ,
 CELLS := sucre_ls sucre_tx sucre_rx sucre_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
@@ -69,4 +68,4 @@ check: all
 
 # The system bench saves only the IP's MOSFET terminals and its own probes.
 build/system_save.spice: benches/system.sp cells/sucre_core.spice $(NETLISTS) tools/measure.py
-	$(PYTHON) tools/measure.py saves $(subst $(eval) ,$(comma),benches/system.sp cells/sucre_core.spice $(NETLISTS)) > $@
+	$(PYTHON) tools/measure.py saves benches/system.sp cells/sucre_core.spice $(NETLISTS) > $@

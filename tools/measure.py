@@ -372,20 +372,21 @@ def system_saves(texts):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one SUCRE bench run.")
     parser.add_argument("bench", choices=["tx_edge", "spike", "system", "saves"])
-    parser.add_argument("folder", help="the run folder, or for saves the netlist files, separated by commas")
+    parser.add_argument("paths", nargs="+", help="the run folder, or for saves the deck and its netlist files")
     parser.add_argument("--vdd5", type=float)
     parser.add_argument("--vdd18", type=float, default=1.8)
     arguments = parser.parse_args(argv)
     try:
         if arguments.bench == "saves":
-            sys.stdout.write(system_saves(Path(name).read_text() for name in arguments.folder.split(",")))
+            sys.stdout.write(system_saves(Path(name).read_text() for name in arguments.paths))
             return 0
-        if arguments.vdd5 is None:
-            raise MeasureError("--vdd5 is needed")
+        if arguments.vdd5 is None or len(arguments.paths) != 1:
+            raise MeasureError("a bench takes one run folder and --vdd5")
+        folder = arguments.paths[0]
         if arguments.bench == "system":
-            figures = system(arguments.folder, arguments.vdd5, arguments.vdd18)
+            figures = system(folder, arguments.vdd5, arguments.vdd18)
         else:
-            figures = globals()[arguments.bench](arguments.folder, arguments.vdd5)
+            figures = globals()[arguments.bench](folder, arguments.vdd5)
     except (MeasureError, OSError) as error:
         print(f"measure error: {error}", file=sys.stderr)
         return 1
