@@ -5,9 +5,9 @@ vdd18 vdd18 0 {vdd}
 vdd5 vdd5 0 {vdd5}
 vss vss 0 0
 
-* reset, a few clock cycles in receive, then the clock stops low
-vclk clk_src 0 pwl(0 0 200n 0 201n {vdd} 210n {vdd} 211n 0 220n 0 221n {vdd} 230n {vdd} 231n 0
-+ 240n 0 241n {vdd} 250n {vdd} 251n 0 260n 0 261n {vdd} 270n {vdd} 271n 0)
+* Reset, then 200 clock cycles, which take the switch through the ring-down hold at count 1
+* down to receive; the clock then stops low.
+vclk clk_src 0 pulse(0 {vdd} 200n 1n 1n 9n 20n 200)
 vrst rst_src 0 pwl(0 0 100n 0 101n {vdd})
 vreq req_src 0 0
 rclk clk_src clk 100
@@ -40,9 +40,19 @@ xfront_n rxn vss front_end
 .include benches/board.spice
 
 * The PMUT pins charge through the front end's 100 kohm (about 2.4 us), so we wait 20 us.
-.tran 10n 25u 0 20n
-
-.meas tran i18 avg i(vdd18) from=24u to=25u
-.meas tran i5 avg i(vdd5) from=24u to=25u
-.meas tran iq_ua param='-(i18+i5)*1e6'
+* Nothing is printed unless both shunts are off and both series switches on while we measure.
+.csparam vdd5_level={vdd5}
+.control
+tran 10n 25u 0 20n
+meas tran i18 avg i(vdd18) from=24u to=25u
+meas tran i5 avg i(vdd5) from=24u to=25u
+meas tran shunt_gate_max max v(xdut.shunt_gate) from=24u to=25u
+meas tran series_gate_min min v(xdut.rx_gate) from=24u to=25u
+if (shunt_gate_max < 0.1) & (series_gate_min > vdd5_level - 0.1)
+  let iq_ua = -(i18 + i5) * 1e6
+  print iq_ua
+else
+  echo "idle: the switch is not in receive while the current is measured"
+end
+.endc
 .end

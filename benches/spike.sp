@@ -8,9 +8,9 @@ vss vss 0 0
 
 .include benches/controls_tx.spice
 
-* pulser, 50 ohm, 20 ns 10-90 % edges; txp up then txn up
+* pulser, 50 ohm, 20 ns 10-90 % edges; one txp pulse, then one txn pulse, each edge alone
 vpulse_p pulse_p 0 pwl(0 0 1u 0 1.025u {vdd5} 1.5u {vdd5} 1.525u 0)
-vpulse_n pulse_n 0 pwl(0 0 1.5u 0 1.525u {vdd5} 2u {vdd5} 2.025u 0)
+vpulse_n pulse_n 0 pwl(0 0 2u 0 2.025u {vdd5} 2.5u {vdd5} 2.525u 0)
 rsource_p pulse_p txp 50
 rsource_n pulse_n txn 50
 
@@ -26,10 +26,12 @@ xfront_n rxn vss front_end
 clow_p pmut_low_p 0 5f
 clow_n pmut_low_n 0 5f
 
+* Gear, since the trapezoidal rule rings on the 5 V gate nodes.
+.options method=gear
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 2.25u 0 50p
+tran 10p 2.75u 0 50p
 wrdata spike.txt v(pulse_p) v(pulse_n) v(rxp) v(rxn)
 .endc
 .end

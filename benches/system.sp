@@ -41,7 +41,8 @@ rsource_n pulse_n txn 50
 
 * sequencer in Icarus, with bridges to and from the 1.8 V domain
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sucre_seq.vvp"]
-.model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+* One threshold for the bridge: an unknown band would give the flops two edges per clock edge.
+.model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 ainputs [clk rst_n tx_req_level pmut_low_p pmut_low_n] [d_clk d_rst_n d_tx_req d_low_p d_low_n] to_digital
 aseq [d_clk d_rst_n d_tx_req d_low_p d_low_n] [d_shunt d_rx d_well d_dis d_chg d_ready] sequencer
@@ -66,10 +67,14 @@ xfront_n rxn vss front_end
 clow_p pmut_low_p 0 2f
 clow_n pmut_low_n 0 2f
 
-* A 1 ns step limit is enough here, since this bench measures no spike.
+* Gear, since the trapezoidal rule rings on the 5 V gate nodes at a 1 ns step limit. The step
+* limit is a parameter so that a run can show the figures do not move with it.
+.param step_limit=1n
+.csparam step_limit={step_limit}
+.options method=gear
 .include build/system_save.spice
 .control
-tran 0.5n 52u 0 1n
+tran 0.5n 52u 0 $&step_limit
 write system.raw
 .endc
 .end

@@ -25,6 +25,8 @@ xfront_n rxn vss front_end
 clow_p pmut_low_p 0 5f
 clow_n pmut_low_n 0 5f
 
+* Gear, since the trapezoidal rule rings on the 5 V gate nodes.
+.options method=gear
 .control
 set wr_singlescale
 set wr_vecnames

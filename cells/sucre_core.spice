@@ -23,12 +23,4 @@ xrx_n pmutn rxn rx_gate shunt_gate vss sucre_rx
 xsense_p pmutp well_rx pmut_low_p vdd18 vss sucre_sense
 xsense_n pmutn well_rx pmut_low_n vdd18 vss sucre_sense
 
-* estimated wire loads from the middle band out to both halves
-cw_shunt shunt_gate vss 40f
-cw_rx rx_gate vss 40f
-cw_well well_gate vss 40f
-cw_dis dis vss 40f
-cw_chg chg vss 40f
-cw_pmutp pmutp vss 30f
-cw_pmutn pmutn vss 30f
 .ends sucre_core

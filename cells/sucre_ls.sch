@@ -558,43 +558,3 @@ C {lab_pin.sym} 780 280 0 1 {name=l100 lab=reset_tail}
 N 760 220 720 220 {lab=vss}
 C {lab_pin.sym} 720 220 0 0 {name=l101 lab=vss}
 T {20u xhigh_po: 147k, late release of MNR} 690 290 0 0 0.2 0.2 {}
-C {capa.sym} 1800 440 0 0 {name=CW_latch
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 1800 410 1800 380 {lab=latch}
-C {lab_pin.sym} 1800 380 0 1 {name=l102 lab=latch}
-N 1800 470 1800 500 {lab=vss}
-C {lab_pin.sym} 1800 500 0 1 {name=l103 lab=vss}
-T {estimated wire load} 1710 510 0 0 0.2 0.2 {}
-C {capa.sym} 2140 440 0 0 {name=CW_latch_b
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 2140 410 2140 380 {lab=latch_b}
-C {lab_pin.sym} 2140 380 0 1 {name=l104 lab=latch_b}
-N 2140 470 2140 500 {lab=vss}
-C {lab_pin.sym} 2140 500 0 1 {name=l105 lab=vss}
-T {estimated wire load} 2050 510 0 0 0.2 0.2 {}
-C {capa.sym} 2480 440 0 0 {name=CW_drive
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 2480 410 2480 380 {lab=drive}
-C {lab_pin.sym} 2480 380 0 1 {name=l106 lab=drive}
-N 2480 470 2480 500 {lab=vss}
-C {lab_pin.sym} 2480 500 0 1 {name=l107 lab=vss}
-T {estimated wire load} 2390 510 0 0 0.2 0.2 {}
-C {capa.sym} 2820 440 0 0 {name=CW_drive_b
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-N 2820 410 2820 380 {lab=drive_b}
-C {lab_pin.sym} 2820 380 0 1 {name=l108 lab=drive_b}
-N 2820 470 2820 500 {lab=vss}
-C {lab_pin.sym} 2820 500 0 1 {name=l109 lab=vss}
-T {estimated wire load} 2730 510 0 0 0.2 0.2 {}

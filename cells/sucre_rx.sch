@@ -41,15 +41,3 @@ C {lab_pin.sym} -50 100 0 0 {name=l33 sig_type=std_logic lab=shunt_on}
 N 20 100 50 100 {lab=vss}
 C {lab_pin.sym} 50 100 2 0 {name=l35 sig_type=std_logic lab=vss}
 T {135u/0.5u nf=10: Ron 14 ohm, holds rx during TX edges} 70 130 0 0 0.25 0.25 {}
-C {capa.sym} -250 100 0 0 {name=CW_pmut m=1 value=20f footprint=1206 device="wire load"}
-N -250 70 -250 40 {lab=pmut}
-C {lab_pin.sym} -250 40 3 0 {name=l39 sig_type=std_logic lab=pmut}
-N -250 130 -250 160 {lab=vss}
-C {lab_pin.sym} -250 160 1 0 {name=l41 sig_type=std_logic lab=vss}
-T {estimated wire load} -220 130 0 0 0.25 0.25 {}
-C {capa.sym} -250 280 0 0 {name=CW_rx m=1 value=10f footprint=1206 device="wire load"}
-N -250 250 -250 220 {lab=rx}
-C {lab_pin.sym} -250 220 3 0 {name=l45 sig_type=std_logic lab=rx}
-N -250 310 -250 340 {lab=vss}
-C {lab_pin.sym} -250 340 1 0 {name=l47 sig_type=std_logic lab=vss}
-T {estimated wire load} -220 310 0 0 0.25 0.25 {}

@@ -61,15 +61,3 @@ N 320 100 350 100 {lab=vss}
 C {lab_pin.sym} 350 100 2 0 {name=l54 sig_type=std_logic lab=vss}
 T {1u/0.5u: holds the output low in RX} 370 130 0 0 0.25 0.25 {}
 T {Thick-oxide devices throughout because the pmut gates see up to 5.5 V.} -420 250 0 0 0.25 0.25 {}
-C {capa.sym} -250 400 0 0 {name=CW_pmut m=1 value=3f footprint=1206 device="wire load"}
-N -250 370 -250 340 {lab=pmut}
-C {lab_pin.sym} -250 340 3 0 {name=l59 sig_type=std_logic lab=pmut}
-N -250 430 -250 460 {lab=vss}
-C {lab_pin.sym} -250 460 1 0 {name=l61 sig_type=std_logic lab=vss}
-T {estimated wire load} -220 430 0 0 0.25 0.25 {}
-C {capa.sym} 0 400 0 0 {name=CW_pmut_low m=1 value=10f footprint=1206 device="wire load"}
-N 0 370 0 340 {lab=pmut_low}
-C {lab_pin.sym} 0 340 3 0 {name=l65 sig_type=std_logic lab=pmut_low}
-N 0 430 0 460 {lab=vss}
-C {lab_pin.sym} 0 460 1 0 {name=l67 sig_type=std_logic lab=vss}
-T {estimated wire load} 30 430 0 0 0.25 0.25 {}

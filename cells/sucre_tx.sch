@@ -78,24 +78,6 @@ C {devices/lab_pin.sym} 1460 -550 0 0 {name=l_40 sig_type=std_logic lab=well_rx}
 N 1520 -550 1540 -550 {lab=vss}
 C {devices/lab_pin.sym} 1540 -550 0 1 {name=l_42 sig_type=std_logic lab=vss}
 T {10u/0.5u: ties PW to vss in RX} 1560 -610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 -550 0 0 {name=CPW m=1 value=110f}
-N 2200 -580 2200 -600 {lab=vdd5}
-C {devices/lab_pin.sym} 2200 -600 0 1 {name=l_46 sig_type=std_logic lab=vdd5}
-N 2200 -520 2200 -500 {lab=PW}
-C {devices/lab_pin.sym} 2200 -500 0 1 {name=l_48 sig_type=std_logic lab=PW}
-T {PW to DNW junction, 400 um2 and 80 um at 2.5 V reverse.
-Linear because the kit pw2dn diode aborts ngspice transients.} 2220 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2900 -550 0 0 {name=DDN
-model=model__parasitic__diode_ps2dn
-area=800
-perim=115
-spiceprefix=X
-}
-N 2900 -580 2900 -600 {lab=vdd5}
-C {devices/lab_pin.sym} 2900 -600 0 1 {name=l_52 sig_type=std_logic lab=vdd5}
-N 2900 -520 2900 -500 {lab=vss}
-C {devices/lab_pin.sym} 2900 -500 0 1 {name=l_54 sig_type=std_logic lab=vss}
-T {DNW to substrate} 2920 -660 0 0 0.2 0.2 {}
 T {Bootstrap capacitor} 0 -430 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -280 0 0 {name=CB1 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 N 100 -310 100 -330 {lab=G}
@@ -278,7 +260,7 @@ C {devices/lab_pin.sym} 540 500 0 1 {name=l_149 sig_type=std_logic lab=vss}
 T {2u/0.5u} 560 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 330 0 0 {name=MDP1
 L=0.5
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -297,10 +279,10 @@ N 980 330 960 330 {lab=dis}
 C {devices/lab_pin.sym} 960 330 0 0 {name=l_157 sig_type=std_logic lab=dis}
 N 1020 330 1040 330 {lab=vdd5}
 C {devices/lab_pin.sym} 1040 330 0 1 {name=l_159 sig_type=std_logic lab=vdd5}
-T {4u/0.5u: pulls mbn_g_b up fast at entry} 1060 270 0 0 0.2 0.2 {}
+T {8u/0.5u: holds mbn_g_b at vdd5 against the kick of mbp_g} 1060 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 330 0 0 {name=MDP2
 L=0.5
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -319,7 +301,7 @@ N 1380 330 1360 330 {lab=mbp_g}
 C {devices/lab_pin.sym} 1360 330 0 0 {name=l_167 sig_type=std_logic lab=mbp_g}
 N 1420 330 1440 330 {lab=vdd5}
 C {devices/lab_pin.sym} 1440 330 0 1 {name=l_169 sig_type=std_logic lab=vdd5}
-T {4u/0.5u} 1460 270 0 0 0.2 0.2 {}
+T {2u/0.5u: small, so mbn_g_b couples little onto mbp_g} 1460 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 500 0 0 {name=MDN1
 L=0.5
 W=2
@@ -452,31 +434,6 @@ C {devices/lab_pin.sym} 2660 500 0 0 {name=l_227 sig_type=std_logic lab=mbn_g}
 N 2720 500 2740 500 {lab=vss}
 C {devices/lab_pin.sym} 2740 500 0 1 {name=l_229 sig_type=std_logic lab=vss}
 T {4u/0.5u: low threshold, mbn_off rises once MBN is off} 2760 440 0 0 0.2 0.2 {}
-T {Wire loads} 0 600 0 0 0.3 0.3 {}
-C {devices/capa.sym} 100 760 0 0 {name=CW_G m=1 value=5f}
-N 100 730 100 710 {lab=G}
-C {devices/lab_pin.sym} 100 710 0 1 {name=l_234 sig_type=std_logic lab=G}
-N 100 790 100 810 {lab=vss}
-C {devices/lab_pin.sym} 100 810 0 1 {name=l_236 sig_type=std_logic lab=vss}
-T {estimated wire load} 120 650 0 0 0.2 0.2 {}
-C {devices/capa.sym} 350 760 0 0 {name=CW_boot_b m=1 value=10f}
-N 350 730 350 710 {lab=boot_b}
-C {devices/lab_pin.sym} 350 710 0 1 {name=l_240 sig_type=std_logic lab=boot_b}
-N 350 790 350 810 {lab=vss}
-C {devices/lab_pin.sym} 350 810 0 1 {name=l_242 sig_type=std_logic lab=vss}
-T {estimated wire load} 370 650 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 760 0 0 {name=CW_PW m=1 value=5f}
-N 600 730 600 710 {lab=PW}
-C {devices/lab_pin.sym} 600 710 0 1 {name=l_246 sig_type=std_logic lab=PW}
-N 600 790 600 810 {lab=vss}
-C {devices/lab_pin.sym} 600 810 0 1 {name=l_248 sig_type=std_logic lab=vss}
-T {estimated wire load} 620 650 0 0 0.2 0.2 {}
-C {devices/capa.sym} 850 760 0 0 {name=CW_pmut m=1 value=50f}
-N 850 730 850 710 {lab=pmut}
-C {devices/lab_pin.sym} 850 710 0 1 {name=l_252 sig_type=std_logic lab=pmut}
-N 850 790 850 810 {lab=vss}
-C {devices/lab_pin.sym} 850 810 0 1 {name=l_254 sig_type=std_logic lab=vss}
-T {estimated wire load} 870 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -280 0 0 {name=CBB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 N 3400 -310 3400 -330 {lab=boot_b}
 C {devices/lab_pin.sym} 3400 -330 0 1 {name=l_cbb_top sig_type=std_logic lab=boot_b}

@@ -172,6 +172,18 @@ def test_spike_bench_on_a_known_waveform(tmp_path):
     assert measure.spike(tmp_path, 5.0)["peak_mv"] == pytest.approx(0.35, rel=1e-3)
 
 
+def test_spike_bench_reads_each_output_on_the_other_side_edges(tmp_path):
+    time = np.arange(0, 2.75e-6, 0.05e-9)
+    columns = {"time": time}
+    for side, (up, down) in {"p": (1e-6, 1.5e-6), "n": (2e-6, 2.5e-6)}.items():
+        columns[f"v(pulse_{side})"] = ramp(time, up, 25e-9, 5.0) - ramp(time, down, 25e-9, 5.0)
+    # rxn moves only on the txp edges, rxp on none
+    columns["v(rxp)"] = 0.9 + 0 * time
+    columns["v(rxn)"] = 0.9 - 0.25e-3 * np.exp(-((time - 1.515e-6) / 3e-9) ** 2)
+    write_table(tmp_path / "spike.txt", columns)
+    assert measure.spike(tmp_path, 5.0)["peak_mv"] == pytest.approx(0.25, rel=1e-3)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.tx_edge(tmp_path, 5.0)
@@ -255,3 +267,48 @@ def test_oxide_fails_on_a_node_that_was_not_saved():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.MeasureError):
         measure.oxide({"time": time, "g": time}, [("m1", "d", "g", "s", "b")])
+
+
+# sequencer timing seen by the system bench
+
+def steps(time, moments, start_high=False):
+    """A 1.8 V logic level that toggles at each moment."""
+    level = np.full_like(time, 1.8 if start_high else 0.0)
+    for moment in moments:
+        level = np.where(time >= moment, 1.8 - level, level)
+    return level
+
+
+def timing_vectors(entry_gap, exit_gap, hold):
+    time = np.arange(0, 12e-6, 1e-9)
+    return time, {
+        "time": time,
+        "tx_req_level": steps(time, [0.5e-6, 3e-6]),
+        "rst_n": 1.8 + 0 * time,
+        "shunt_on": steps(time, [0.6e-6, 3.4e-6 + hold]),
+        "rx_on": steps(time, [0.7e-6, 3.4e-6], start_high=True),
+        "boot_dis": steps(time, [0.9e-6, 3.2e-6 + exit_gap], start_high=True),
+        "boot_chg": steps(time, [0.9e-6 + entry_gap, 3.2e-6]),
+    }
+
+
+@pytest.mark.parametrize("entry_gap, exit_gap", [(80e-9, 120e-9), (120e-9, 80e-9)])
+def test_dead_time_is_the_shorter_gap_in_either_order(entry_gap, exit_gap):
+    time, vectors = timing_vectors(entry_gap, exit_gap, 2.56e-6)
+    figures = measure.sequencer_timing(time, vectors, 1.8)
+    assert figures["dead_time_ns"] == pytest.approx(80, abs=1.5)
+    assert figures["ringdown_us"] == pytest.approx(2.56, abs=0.002)
+
+
+def test_dead_time_leaves_out_a_reset():
+    time, vectors = timing_vectors(80e-9, 80e-9, 2.56e-6)
+    vectors["rst_n"] = 1.8 - steps(time, [3.1e-6, 3.3e-6])
+    vectors["boot_dis"] = steps(time, [0.9e-6, 3.2e-6], start_high=True)
+    assert measure.sequencer_timing(time, vectors, 1.8)["dead_time_ns"] == pytest.approx(80, abs=1.5)
+
+
+def test_timing_without_an_exit_fails():
+    time, vectors = timing_vectors(80e-9, 80e-9, 2.56e-6)
+    vectors["shunt_on"] = steps(time, [0.6e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.sequencer_timing(time, vectors, 1.8)

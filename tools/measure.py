@@ -299,12 +299,14 @@ def tx_edge(folder, vdd5):
 def spike(folder, vdd5):
     data = read_table(Path(folder) / "spike.txt")
     time = data["time"]
-    peaks = []
+    moments = []
     for side in "pn":
-        moments = [start for start, _, _ in edges(time, vector(data, f"pulse_{side}"), vdd5)]
-        if len(moments) != 2:
-            raise MeasureError(f"side {side}: {len(moments)} pulser edges, expected one each way")
-        peaks.append(spike_peak(time, vector(data, f"rx{side}"), moments, 200e-9))
+        found = [start for start, _, _ in edges(time, vector(data, f"pulse_{side}"), vdd5)]
+        if len(found) != 2:
+            raise MeasureError(f"side {side}: {len(found)} pulser edges, expected one each way")
+        moments += found
+    # either output against every edge, so that coupling across the sides shows too
+    peaks = [spike_peak(time, vector(data, f"rx{side}"), sorted(moments), 200e-9) for side in "pn"]
     return {"peak_mv": worst(peaks) * 1e3}
 
 
@@ -348,8 +350,16 @@ def system(folder, vdd5, vdd18):
     dips = [window_min(time, vector(vectors, f"xdut.xtx_{side}.g"), time[0], time[-1]) for side in "pn"]
     figures["g_dip_mv"] = max(0.0, -worst(dips, min)) * 1e3
 
-    charger = [window_max(time, vector(vectors, f"xdut.xtx_{side}.g"), time[0], time[-1]) for side in "pn"]
-    figures["charger_drain_v"] = worst(charger)
+    # MC against the range where its model holds (drain G, source boot_b, body vss)
+    drain_source, body_source = [], []
+    for side in "pn":
+        boot = vector(vectors, f"xdut.xtx_{side}.boot_b")
+        drain_source.append(window_max(time, vector(vectors, f"xdut.xtx_{side}.g") - boot, time[0], time[-1]))
+        body_source.append(window_min(time, vector(vectors, "vss") - boot, time[0], time[-1]))
+    figures["charger_vds_v"] = worst(drain_source)
+    figures["charger_vbs_v"] = worst(body_source, min)
+
+    figures |= sequencer_timing(time, vectors, vdd18)
 
     # settling of the receive pins after the last return to receive
     back = requests[-1][1]
@@ -357,7 +367,44 @@ def system(folder, vdd5, vdd18):
     return figures
 
 
-SYSTEM_PROBES = ["pulse_p", "pulse_n", "txp", "txn", "pmutp", "pmutn", "rxp", "rxn", "tx_req_level", "tx_ready"]
+def sequencer_timing(time, vectors, vdd18):
+    """Dead time between the bootstrap phases and the ring-down hold at count 1, as the switch saw them."""
+    level = 0.5 * vdd18
+    discharge = vector(vectors, "boot_dis")
+    reset = vector(vectors, "rst_n")
+    first_request = crossing(time, vector(vectors, "tx_req_level"), level, time[0], True)
+
+    # A reset changes every output at once and is left out of the dead time.
+    dead = []
+    for rise, fall in high_spans(time, vector(vectors, "boot_chg"), level):
+        dead.append(rise - _last_crossing(time, discharge, level, rise, False))
+        if at(time, reset, fall) > level:
+            dead.append(crossing(time, discharge, level, fall, True) - fall)
+    if not dead:
+        raise MeasureError("boot_chg never rose and fell")
+
+    # count 1 lasts from the series switch closing to the shunt opening
+    series = vector(vectors, "rx_on")
+    holds = [fall - _last_crossing(time, series, level, fall, True)
+             for _, fall in high_spans(time, vector(vectors, "shunt_on"), level) if fall > first_request]
+    if not holds:
+        raise MeasureError("shunt_on never fell after a request")
+    return {"dead_time_ns": worst(dead, min) * 1e9, "ringdown_us": worst(holds, min) * 1e6}
+
+
+def _last_crossing(time, values, level, before, rising):
+    """Last crossing of level in the given sense before a moment."""
+    above = values > level if rising else values < level
+    candidates = np.nonzero(above[1:] & ~above[:-1] & (time[1:] <= before))[0]
+    if candidates.size == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} before {before:g} s")
+    index = candidates[-1]
+    t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+SYSTEM_PROBES = ["pulse_p", "pulse_n", "txp", "txn", "pmutp", "pmutn", "rxp", "rxn", "tx_req_level", "tx_ready",
+                 "boot_dis", "boot_chg", "rx_on", "shunt_on", "rst_n"]
 
 
 def system_saves(texts):
