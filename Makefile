@@ -1,4 +1,4 @@
-# SUCRE build: cell netlists, sequencer for co-simulation, synthesised sequencer, tests.
+# SUCRE build: cell netlists, layout, sequencer for co-simulation, synthesised sequencer, tests.
 
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
@@ -8,10 +8,11 @@ HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 CELLS := sucre_ls sucre_tx sucre_rx sucre_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl synth logic test system check clean
+.PHONY: all netlists layout rtl synth logic test system check crossings step-check clean
 
-all: netlists rtl synth build/system_save.spice
+all: netlists layout rtl synth build/system_save.spice
 
 netlists: $(NETLISTS)
 
@@ -22,6 +23,16 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	    --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
 	    -o $(CURDIR)/$(@D) -N $(@F) $< >/dev/null
 	@grep -q '^\*\*\.subckt $*' $@ || (echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1)
+
+# Switch core layout: one Magic script a leaf cell, one that places and wires them.
+layout: build/layout/sucre_core.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1)
+
+build/layout/sucre_core.gds: $(CELLS:%=build/layout/%.gds)
 
 rtl: build/rtl/sucre_seq.vvp
 
@@ -61,9 +72,20 @@ system: all
 clean:
 	rm -rf build
 
+# Outside CI: the shortest benches at the crossings of the supply, temperature and passive
+# ranges, and the system bench at ff_hot with two step limits.
+crossings: all
+	signoff run crossings/sucre_crossings.toml
+
+step-check: all
+	for limit in 1n 0.2n; do \
+	    signoff sim signoff/sucre.toml system --corner ff_hot --samples 0 --at step_limit=$$limit || exit 1; \
+	done
+
 # The project's test command: own tests, then the whole sign-off.
 check: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sucre_core.toml
 	signoff run signoff/sucre.toml
 
 # The system bench saves only the IP's MOSFET terminals and its own probes.

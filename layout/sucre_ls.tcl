@@ -1,12 +1,10 @@
-# SUCRE level shifter, 1.8 V to 5 V, one of five cells abutted in a row
-# 0,0 is the lower left corner; vdd18 rail at the bottom, vdd5 rail at the top.
+# SUCRE 1.8 V to 5 V level shifter, 0,0 at the lower left corner
 
 set cell sucre_ls
 
 # Sizes (um)
 set width   34.0
 set height  24.9
-set margin  1.2     ;# wells and diffusion stay this far from the abutment edges
 set pin_w   1.0
 
 # Rails: bottom and top edge of each met1 rail
@@ -21,9 +19,9 @@ set hv_n_top    14.3    ;# 5 V NMOS diffusion top
 set hv_p_bottom 17.5    ;# 5 V PMOS diffusion bottom
 
 # Pin strips on met2, left edges
-set in_x       2.3
-set out_x      3.6
-set out_slow_x 5.35
+set in_x       1.6
+set out_x      3.3
+set out_slow_x 5.4
 set out_b_x    22.2
 
 proc rect {layer x1 y1 x2 y2} {
@@ -56,6 +54,7 @@ proc tap {diff contact x1 y1 x2 y2} {
 
 # Generated device with its diffusion lower left corner at x y.
 # The offsets are where each generator puts the diffusion inside its bounding box.
+# Note that the generator takes w per finger.
 proc device {name kind x y params} {
     array set offset {
         nlv  {0.0  0.44 sky130_fd_pr__nfet_01v8       {topc 0 botc 1}}
@@ -80,6 +79,7 @@ proc resistor {name x y} {
     select clear
 }
 
+cellname create ${cell}_draw
 load ${cell}_draw
 snap internal
 
@@ -163,7 +163,7 @@ rect locali [expr {$in_col + 0.2}] $track_in [expr {$in_col + 0.95}] [expr {$tra
 track $track_in [expr {$in_col + 0.64}] [expr {$rst_col + 0.51}]
 mcon [expr {$in_col + 0.785}] [expr {$track_in + 0.15}]
 mcon [expr {$rst_col + 0.365}] [expr {$track_in + 0.15}]
-via1 [expr {$in_x + 0.5}] [expr {$track_in + 0.15}]
+via1 [expr {$in_x + 0.7}] [expr {$track_in + 0.15}]
 
 # set and set_tail: set inverter drains to the two ends of RSET
 set x [expr {$set_col + 0.47}]
@@ -199,12 +199,12 @@ set strap 14.9
 rect metal1 2.22 $strap 4.03 [expr {$strap + 0.3}]
 foreach x {2.22 3.80} { rect metal1 $x $strap [expr {$x + 0.23}] [expr {$hv_p_bottom + 0.1}] }
 rect metal1 3.01 [expr {$hv_n_top - 0.1}] 3.24 [expr {$strap + 0.3}]
-via1 [expr {$out_x + 0.35}] [expr {$strap + 0.15}]
+via1 [expr {$out_x + 0.65}] [expr {$strap + 0.15}]
 
 rect metal1 5.53 $strap 6.65 [expr {$strap + 0.3}]
 rect metal1 5.53 $strap 5.76 [expr {$hv_p_bottom + 0.1}]
 rect metal1 6.42 [expr {$hv_n_top - 0.1}] 6.65 [expr {$strap + 0.3}]
-via1 [expr {$out_slow_x + 0.5}] [expr {$strap + 0.15}]
+via1 [expr {$out_slow_x + 0.45}] [expr {$strap + 0.15}]
 
 rect metal1 21.32 $strap 23.13 [expr {$strap + 0.3}]
 foreach x {21.32 22.90} { rect metal1 $x $strap [expr {$x + 0.23}] [expr {$hv_p_bottom + 0.1}] }
@@ -251,15 +251,18 @@ rect metal1 11.91 $cross_y 15.6 [expr {$cross_y + 0.3}]
 mcon 15.4 [expr {$cross_y + 0.15}]
 
 # Stack internals: mid nodes strapped under the stack, vdd18 on the inner
-# gates at the top, set or reset on the outer gates through an li loop below
+# gates at the top, set or reset on the outer gates through an li loop below.
+# set and reset drop on met2 to their 1.8 V tracks beside the stacks.
 set stack_bottom [expr {$hv_n_top - 3.0}]
-foreach {x0 side} [list $stack_r left $stack_l right] {
-    set y [expr {$stack_bottom - 0.44}]
+set loop_y [expr {$stack_bottom - 0.85}]
+foreach {x0 side track} [list $stack_r left $track_reset $stack_l right $track_set] {
     # mid
+    set y [expr {$stack_bottom - 0.44}]
     rect metal1 [expr {$x0 + 0.82}] $y [expr {$x0 + 2.63}] [expr {$y + 0.3}]
     rect metal1 [expr {$x0 + 0.82}] $y [expr {$x0 + 1.05}] [expr {$stack_bottom + 0.1}]
     rect metal1 [expr {$x0 + 2.40}] $y [expr {$x0 + 2.63}] [expr {$stack_bottom + 0.1}]
-    # vdd18 on top, via up to a met2 drop from the vdd18 rail
+
+    # vdd18, on met2 straight up from the vdd18 rail
     rect locali [expr {$x0 + 1.08}] $n_pad [expr {$x0 + 2.37}] [expr {$n_pad + 0.17}]
     rect locali [expr {$x0 + 1.08}] $n_pad [expr {$x0 + 1.45}] [expr {$n_pad + 0.36}]
     rect metal1 [expr {$x0 + 1.08}] [expr {$n_pad + 0.01}] [expr {$x0 + 1.47}] [expr {$n_pad + 0.63}]
@@ -267,30 +270,24 @@ foreach {x0 side} [list $stack_r left $stack_l right] {
     via1 [expr {$x0 + 1.275}] [expr {$n_pad + 0.45}]
     rect metal2 [expr {$x0 + 1.08}] 0.1 [expr {$x0 + 1.47}] [expr {$n_pad + 0.61}]
     via1 [expr {$x0 + 1.275}] 0.4
-    # set or reset loop
-    set yb [expr {$stack_bottom - 0.85}]
-    rect locali [expr {$x0 + 0.29}] $yb [expr {$x0 + 0.79}] [expr {$stack_bottom - 0.19}]
-    rect locali [expr {$x0 + 2.66}] $yb [expr {$x0 + 3.16}] [expr {$stack_bottom - 0.19}]
+
+    # set or reset
+    rect locali [expr {$x0 + 0.29}] $loop_y [expr {$x0 + 0.79}] [expr {$stack_bottom - 0.19}]
+    rect locali [expr {$x0 + 2.66}] $loop_y [expr {$x0 + 3.16}] [expr {$stack_bottom - 0.19}]
     if {$side eq "left"} {
         set xl [expr {$x0 - 0.8}]
-        set xc [expr {$x0 - 0.45}]
-        rect locali $xl $yb [expr {$x0 + 3.16}] [expr {$yb + 0.32}]
+        rect locali $xl $loop_y [expr {$x0 + 3.16}] [expr {$loop_y + 0.32}]
     } else {
         set xl [expr {$x0 + 3.65}]
-        set xc [expr {$x0 + 4.0}]
-        rect locali [expr {$x0 + 0.29}] $yb [expr {$x0 + 4.3}] [expr {$yb + 0.32}]
+        rect locali [expr {$x0 + 0.29}] $loop_y [expr {$x0 + 4.3}] [expr {$loop_y + 0.32}]
     }
-    mcon [expr {$xl + 0.14}] [expr {$yb + 0.16}]
-    via1 [expr {$xc + 0.01}] [expr {$yb + 0.16}]
-    rect metal1 $xl [expr {$yb - 0.05}] [expr {$xl + 0.65}] [expr {$yb + 0.37}]
+    set xc [expr {$xl + 0.36}]
+    rect metal1 $xl [expr {$loop_y - 0.05}] [expr {$xl + 0.65}] [expr {$loop_y + 0.37}]
+    mcon [expr {$xl + 0.14}] [expr {$loop_y + 0.16}]
+    via1 $xc [expr {$loop_y + 0.16}]
+    rect metal2 [expr {$xc - 0.16}] [expr {$track - 0.01}] [expr {$xc + 0.16}] [expr {$loop_y + 0.32}]
+    via1 $xc [expr {$track + 0.15}]
 }
-
-# set and reset drops on met2 to the 1.8 V tracks
-set yb [expr {$stack_bottom - 0.85}]
-rect metal2 [expr {$stack_r - 0.6}] [expr {$track_reset - 0.01}] [expr {$stack_r - 0.28}] [expr {$yb + 0.32}]
-via1 [expr {$stack_r - 0.44}] [expr {$track_reset + 0.15}]
-rect metal2 [expr {$stack_l + 3.85}] [expr {$track_set - 0.01}] [expr {$stack_l + 4.17}] [expr {$yb + 0.32}]
-via1 [expr {$stack_l + 4.01}] [expr {$track_set + 0.15}]
 
 # Pin strips, full height
 foreach x [list $in_x $out_x $out_slow_x $out_b_x] {
@@ -308,12 +305,16 @@ foreach {name x} [list in $in_x out $out_x out_b $out_b_x out_slow $out_slow_x] 
     box values ${x}um 0um [expr {$x + $pin_w}]um ${height}um
     label $name c metal2
     port make $index
+    port class [expr {$name eq "in" ? "input" : "output"}]
+    port use signal
     incr index
 }
 foreach {name rail} [list vdd18 $vdd18_rail vdd5 $vdd5_rail vss $vss_rail] {
     box values 0um [lindex $rail 0]um 0.5um [lindex $rail 1]um
     label $name c metal1
     port make $index
+    port class bidirectional
+    port use [expr {$name eq "vss" ? "ground" : "power"}]
     incr index
 }
 

@@ -4,13 +4,13 @@
 set cell sucre_sense
 
 # Sizes
-set width   13.2
 set height  8.6
 set yc      4.2     ;# common device centre row, all drain strips overlap here
-set mn1_x   1.6
-set mn2_x   3.73    ;# shares a tap column with MN1, pitch 2.13
-set mp2_x   8.23    ;# 1.5 um from the MN2 ring to the n-well
-set mp1_x   10.86   ;# shares a tap column with MP2, pitch 2.63
+set mn1_x   1.395
+set mn2_x   4.215   ;# clears the 0.7 um HV tip implant spacing to MN1
+set mp2_x   8.78    ;# 1.5 um from the MN2 ring to the n-well
+set mp1_x   11.41   ;# shares a tap column with MP2, pitch 2.63
+set gap     6.2     ;# pmut_low drop between the MN2 ring and the n-well
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -47,15 +47,15 @@ device nfet $mn2_x $yc {w 1 l 0.5 topc 0 botc 1 viasrc 0}
 device pfet $mp2_x $yc {w 1 l 1 topc 1 botc 0}
 device pfet $mp1_x $yc {w 1 l 1 topc 0 botc 1 viasrc 0}
 
-# Sources to their rings on li
+# Sources to their rings on li, and the two p-tap rings joined
 set y1 [expr {$yc - 0.115}]
 set y2 [expr {$yc + 0.115}]
+rect locali [expr {$mn1_x + 0.98}] [expr {$yc + 1.0}] [expr {$mn2_x - 0.98}] [expr {$yc + 1.3}]
 rect locali [expr {$mn1_x + 0.31}] $y1 [expr {$mn1_x + 1.15}] $y2
 rect locali [expr {$mn2_x + 0.31}] $y1 [expr {$mn2_x + 1.15}] $y2
 rect locali [expr {$mp1_x + 0.56}] $y1 [expr {$mp1_x + 1.4}] $y2
 
 # pmut_low: drains of MN1, MN2 and MP2, dropped in the gap before the n-well
-set gap [expr {($mn2_x + 1.21 + $mp2_x - 1.79) / 2}]
 rect metal1 [expr {$mn1_x - 0.51}] $y1 [expr {$mp2_x - 0.53}] $y2
 drop [expr {$gap - 0.5}] [expr {$yc - 0.5}] [expr {$gap + 0.5}] [expr {$yc + 0.5}]
 

@@ -1,5 +1,4 @@
-# Layout of sucre_tx, the transmit half of one side.
-# Origin at the lower-left corner of the outer substrate ring, core side (outer) up.
+# sucre_tx layout, origin at the lower-left corner of the substrate ring, outer side up
 
 # Device sizes: total width, length, fingers (finger width is W/nf)
 array set size {
@@ -22,6 +21,7 @@ set cell_h 42.0
 
 file mkdir build/layout
 drc off
+units internal
 snap internal
 load sucre_tx_draw -silent
 
@@ -41,9 +41,14 @@ proc mos {name type cx cy args} {
     getcell $g child 0 0 parent [u $cx] [u $cy]
     identify [string tolower $name]
 }
-proc mim {name side cx cy {orient 0}} {
+# MIM placed by the lower-left corner of its capm. The generator puts the bottom-plate
+# contact strip on the right, 0.73 um off centre; mirror puts it on the left.
+proc mim {name side x y {mirror 0}} {
     set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
-    getcell $g $orient child 0 0 parent [u $cx] [u $cy]
+    set off [expr {$mirror ? -0.73 : 0.73}]
+    set cx [expr {$x + $side/2.0 + $off}]
+    set cy [expr {$y + $side/2.0}]
+    getcell $g [expr {$mirror ? "h" : "0"}] child 0 0 parent [u $cx] [u $cy]
     identify [string tolower $name]
 }
 # x of source/drain column j of a device centred at cx
@@ -155,7 +160,8 @@ tapring mvpsubdiff mvpsubdiffcont [expr {$xMC-8.0}] [expr {$yA-7.0}] \
     [expr {$xMC+8.0}] [expr {$yA+7.0}] {t}
 mos MBN nfet_g5v0d10v5 $xMBN $yA
 
-# Gate logic, PMOS row gates at the bottom, NMOS row gates at the top
+# Gate logic: one column per gate net, PMOS contacted at the bottom, NMOS at the top,
+# so the gate bars meet in the channel between the rows
 set logic {
     0 MCP2 MCN2
     1 MCP1 MCN1
@@ -177,16 +183,13 @@ foreach {k p n} $logic {
 }
 mos MWG nfet_g5v0d10v5 $xMWG $yMWG topc 0
 
-# Bootstrap capacitors: left column mirrored, so the bottom-plate straps face outwards
-set cb_x1 [expr {5.8 + 8.48}]
-set cb_x2 [expr {22.5 + 8.48}]
-set cb_y1 [expr {2.5 + 7.75}]
-set cb_y2 [expr {19.2 + 7.75}]
-mim CB1 $cap_main [expr {5.8 + 7.02}] $cb_y1 h
-mim CB2 $cap_main $cb_x2 $cb_y1
-mim CB3 $cap_main [expr {5.8 + 7.02}] $cb_y2 h
-mim CB4 $cap_main $cb_x2 $cb_y2
-mim CBB $cap_boot [expr {41.0 + 8.73}] [expr {3.6 + 8.0}]
+# Bootstrap capacitors. The left column is mirrored to keep the met4 bottom-plate strips
+# out of the gap that the G straps cross.
+mim CB1 $cap_main 5.8 3.5 1
+mim CB2 $cap_main 22.5 3.5
+mim CB3 $cap_main 5.8 20.2 1
+mim CB4 $cap_main 22.5 20.2
+mim CBB $cap_boot 41.0 4.0
 
 
 # MT: tx on odd columns, pmut on even columns, gates joined at the top
@@ -211,7 +214,7 @@ via1 24.1 [expr {$yA+5.33}]
 rect metal2 23.8 [expr {$yA+0.6}] 24.4 [expr {$yA+5.6}]
 rect metal2 23.8 [expr {$yA+0.6}] 40.5 [expr {$yA+4.6}]
 
-# MWT ties PW to pmut, PW goes down to MWG
+# MWT: source on pmut, drain tied to its PW taps and taken down to MWG
 via1_col [expr {$xMWT-0.395}] [expr {$yA-2.4}] [expr {$yA-0.8}]
 tie [expr {$xMWT+0.395}] [expr {$xMWT+1.065}] [expr {$yA+1.0}]
 vstrip [expr {$xMWT+0.395}] [expr {$yMWG+5.0}] [expr {$yA-2.5}]
@@ -255,7 +258,7 @@ set top  {vdd5 21.7 mbp_g 22.3 mbn_g_b 22.9 mbn_g 23.5 mbn_off 24.1 boot_b 24.7}
 set bot  {mbp_g 3.7 mbn_g_b 4.3 mbn_g 4.9 mbn_off 5.5}
 set vert {mbp_g 57.15 mbn_g_b 57.75 mbn_off 58.35 mbn_g 58.95 chg 31.15 dis 35.15}
 set gates {0 mbn_off 1 chg 2 dis 3 mbp_g 4 mbn_g_b 5 mbn_g 6 mbp_g}
-# left and right strips of each column: net, and whether it ties to its ring
+# Left and right strip nets of each column. Supply strips also tie to their ring.
 set pstrips {
     0 {vdd5 mbp_g} 1 {mbp_g vdd5} 2 {vdd5 mbn_g_b} 3 {mbn_g_b vdd5}
     4 {vdd5 mbn_g} 5 {vdd5 mbn_off} 6 {vdd5 boot_b}
@@ -323,7 +326,6 @@ foreach {row strips} [list p $pstrips n $nstrips] {
 foreach {key pts} $jump {
     lassign $pts xa ya xb yb
     set y [expr {[string index $key 0] eq "p" ? max($ya,$yb) + 0.25 : min($ya,$yb) - 0.6}]
-    set ys [expr {[string index $key 0] eq "p" ? $ya : $y}]
     vstrip $xa [expr {min($ya,$y)}] [expr {max($ya,$y+0.3)}]
     vstrip $xb [expr {min($yb,$y)}] [expr {max($yb,$y+0.3)}]
     rect metal1 [expr {$xa-0.115}] $y [expr {$xb+0.115}] [expr {$y+0.3}]
@@ -380,20 +382,21 @@ rect viali [expr {$xMWG+0.98}] [expr {$yMWG-5.4}] [expr {$xMWG+1.15}] [expr {$yM
 rect metal1 [expr {$xMWG+0.92}] 0.2 [expr {$xMWG+1.21}] [expr {$yMWG+5.46}]
 
 # Capacitor plates: one met3 bottom plate on pmut, met4 tops joined to G
-rect metal3 1.0 2.3 39.66 34.9
-rect via2 1.5 3.0 4.5 34.0
-rect metal4 12.0 17.5 14.0 19.7
-rect metal4 29.0 17.5 31.0 19.7
-rect metal4 20.9 9.0 22.9 11.0
-rect metal4 20.9 26.0 22.9 28.0
-rect metal4 36.5 34.0 37.5 36.6
-rect metal4 36.5 35.9 40.5 36.6
-rect metal3 39.4 35.6 40.5 36.6
-via2 39.65 36.0
-via3 40.15 36.25
+rect metal3 1.0 3.3 39.66 35.9
+rect via2 1.5 3.8 4.5 35.0
+rect metal4 12.0 18.5 14.0 20.7
+rect metal4 29.0 18.5 31.0 20.7
+rect metal4 20.9 10.0 22.9 12.0
+rect metal4 20.9 27.0 22.9 29.0
+rect metal4 36.5 35.0 37.5 37.3
+rect metal4 36.5 36.6 40.5 37.3
+rect metal2 39.4 [expr {$yA+4.0}] 40.5 37.3
+rect metal3 39.4 36.3 40.5 37.3
+via2 39.65 36.7
+via3 40.15 36.95
 
 # CBB: vss plate onto the bottom vss track, boot_b top plate onto its track
-rect metal3 40.8 2.7 58.66 3.6
+rect metal3 40.8 2.7 58.66 4.0
 rect via2 42.0 2.91 56.0 3.19
 rect metal4 47.0 19.0 48.0 25.3
 track metal2 24.7 47.0 [expr {$c(6)+0.7}]
