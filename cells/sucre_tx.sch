@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 540 500 0 1 {name=l_149 sig_type=std_logic lab=vss}
 T {2u/0.5u} 560 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 330 0 0 {name=MDP1
 L=0.5
-W=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -279,7 +279,7 @@ N 980 330 960 330 {lab=dis}
 C {devices/lab_pin.sym} 960 330 0 0 {name=l_157 sig_type=std_logic lab=dis}
 N 1020 330 1040 330 {lab=vdd5}
 C {devices/lab_pin.sym} 1040 330 0 1 {name=l_159 sig_type=std_logic lab=vdd5}
-T {8u/0.5u: holds mbn_g_b at vdd5 against the kick of mbp_g} 1060 270 0 0 0.2 0.2 {}
+T {4u/0.5u: a stronger pull-up kicks mbp_g through the wiring} 1060 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 330 0 0 {name=MDP2
 L=0.5
 W=2
@@ -392,7 +392,7 @@ C {devices/lab_pin.sym} 1940 500 0 1 {name=l_209 sig_type=std_logic lab=vss}
 T {1u/1u: slow MBN turn-off keeps G within 50 mV at entry} 1960 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 330 0 0 {name=MFP
 L=0.5
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -411,7 +411,7 @@ N 2680 330 2660 330 {lab=mbn_g}
 C {devices/lab_pin.sym} 2660 330 0 0 {name=l_217 sig_type=std_logic lab=mbn_g}
 N 2720 330 2740 330 {lab=vdd5}
 C {devices/lab_pin.sym} 2740 330 0 1 {name=l_219 sig_type=std_logic lab=vdd5}
-T {2u/0.5u} 2760 270 0 0 0.2 0.2 {}
+T {4u/0.5u: holds mbn_off against the rise of mbp_g} 2760 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 500 0 0 {name=MFN
 L=0.5
 W=4

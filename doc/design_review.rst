@@ -3,8 +3,10 @@ SUCRE design review findings
 
 The plan was reviewed before any design work by reviewers who had no part in it, working
 concrete cases by hand. A second reading of the plan and the specification added case R2-1.
-Each serious finding has a run or test in the project that would show it again. Minor findings
-name the figure that tracks them where there is one.
+The first cut was then reviewed as built, with short decks of the reviewer's own, which added
+R1 to R5 and closed the question left open in DR9. Each serious finding has a run or test in
+the project that would show it again. Minor findings name the figure that tracks them where
+there is one.
 
 .. list-table::
    :header-rows: 1
@@ -73,10 +75,13 @@ name the figure that tracks them where there is one.
    * - DR9
      - MC's G-side diffusion reaches about 2 vdd5 - 0.6 V above its grounded body.
      - minor, open
-     - The model's junction breakdown (12.7 V) is above the peak, but the kit's operating
-       limit for nfet_05v0_nvt was not found in the material searched here, so the case stays
-       open.
-     - ``system.charger_drain_v`` (peak G voltage against the substrate)
+     - The SkyWater SKY130 device details, section "5.0V native NMOS FET", give the range of
+       the models as VDS 0 to 5.5 V, VGS 0 to 5.5 V and VBS +0.3 to -5.5 V. The drain-to-body
+       voltage is VDS plus the magnitude of VBS, so the system bench prints both. VDS stays
+       inside (4.97 V at ff_hot). VBS reaches -5.61 V at ff_hot during a reset in transmit,
+       when MBN's gate lifts the floating boot_b about 0.1 V above vdd5, so the case stays on
+       the pending list with that figure.
+     - ``system.charger_vds_v`` and ``system.charger_vbs_v``
    * - DR10
      - The off-isolation spike is tens of microvolts and sits near ngspice's default
        tolerances.
@@ -107,3 +112,41 @@ name the figure that tracks them where there is one.
        fell is seen before count 5 is left.
      - System bench phase (c), request dropped between pulses with the pulser obeying the
        rule. Logic testbench case "pulse at the request edge".
+   * - R1
+     - The idle bench stopped the clock 50 ns after the reset released, so it measured count 1
+       (shunt and series switch both on, shunt gate at 5 V), not receive.
+     - serious
+     - The clock runs 200 cycles, through the ring-down hold, and then stops. The bench prints
+       no figure unless both shunt gates are below 0.1 V and both series gates above
+       vdd5 - 0.1 V while it measures.
+     - ``idle.iq_ua`` with its state check (``signoff sim signoff/sucre.toml idle --corner tt``)
+   * - R2
+     - The co-simulation's input bridge had an unknown band, and Icarus counted 0 to x and x to
+       1 as two rising edges, so the sequencer stepped twice per clock in the system bench.
+     - serious
+     - The bridge has one threshold at half of vdd. The system bench prints the dead time
+       between the bootstrap phases and the ring-down hold as it saw them.
+     - ``system.dead_time_ns`` (80 ns) and ``system.ringdown_us`` (2.56 us) at every corner
+   * - R3
+     - The oxide figure moved with the integrator. The trapezoidal rule at a 1 ns step limit rang
+       on the 5 V gate nodes and gave up to 5.97 V, against 5.58 V with gear.
+     - serious
+     - The system, tx_edge and spike benches use gear. The system bench's step limit is a
+       parameter, and ``make step-check`` runs it at 1 ns and at 0.2 ns at ff_hot.
+     - ``make step-check``: oxide_v 5.5724 V at 1 ns and 5.5727 V at 0.2 ns (schematic, before
+       the layout)
+   * - R4
+     - The cell netlists held ideal wire-load capacitors, a linear stand-in for the PW to deep
+       n-well junction and a ps2dn diode, which LVS refuses.
+     - serious
+     - The cells lost every ideal element and the diode. The benches simulate the extracted
+       core, whose wiring capacitance replaces the estimates. The junctions that the extraction
+       lacks are on the pending list.
+     - LVS of ``sucre_core`` in ``signoff run signoff/sucre_core.toml`` (188 devices match)
+   * - R5
+     - The spike bench read each RX output only on the edges of its own side, so coupling
+       across the sides would go unseen.
+     - minor
+     - Each pulser side now pulses alone, and both outputs are read against all four edges.
+     - ``spike.peak_mv``. A known-answer test has rxn moving on txp's edges only.
+

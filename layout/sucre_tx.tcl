@@ -9,9 +9,9 @@ array set size {
     MBP  {4   0.5 1}
     MBN  {200 0.5 20}
     MCP1 {2 0.5 1}  MCP2 {2 0.5 1}  MCN1 {2 0.5 1}  MCN2 {2 0.5 1}
-    MDP1 {8 0.5 1}  MDP2 {2 0.5 1}  MDN1 {2 0.5 1}  MDN2 {2 0.5 1}
+    MDP1 {4 0.5 1}  MDP2 {2 0.5 1}  MDN1 {2 0.5 1}  MDN2 {2 0.5 1}
     MGP  {4 0.5 1}  MGN  {1 1 1}
-    MFP  {2 0.5 1}  MFN  {4 0.5 1}
+    MFP  {4 0.5 1}  MFN  {4 0.5 1}
 }
 set cap_main 15.5  ;# CB1 to CB4, square
 set cap_boot 16.0  ;# CBB, square
@@ -252,11 +252,13 @@ via1 51.5 [expr {$yA+6.6}]
 rect metal1 [expr {[gate MBN $xMBN 0]-0.23}] [expr {$yA-5.5}] [expr {[gate MBN $xMBN 19]+1.2}] [expr {$yA-5.16}]
 rect metal2 54.2 24.7 54.8 [expr {$yA-0.6}]
 
-# Logic tracks: middle channel for gates, top and bottom channels for drains
-set mid  {chg 12.0 dis 12.6 mbn_off 13.2 mbp_g 13.8 mbn_g_b 14.4 mbn_g 15.0}
-set top  {vdd5 21.7 mbp_g 22.3 mbn_g_b 22.9 mbn_g 23.5 mbn_off 24.1 boot_b 24.7}
-set bot  {mbp_g 3.7 mbn_g_b 4.3 mbn_g 4.9 mbn_off 5.5}
-set vert {mbp_g 57.15 mbn_g_b 57.75 mbn_off 58.35 mbn_g 58.95 chg 31.15 dis 35.15}
+# Logic tracks: middle channel for gates, top and bottom channels for drains.
+# mbp_g is held only by 2 um devices, so its tracks sit at the edge of each channel, beside
+# vdd5, chg or an empty slot, away from the nets that switch while it holds.
+set mid  {mbp_g 12.0 chg 12.6 dis 13.2 mbn_off 13.8 mbn_g_b 14.4 mbn_g 15.0}
+set top  {mbp_g 21.7 vdd5 22.3 mbn_g_b 22.9 mbn_g 23.5 mbn_off 24.1 boot_b 24.7}
+set bot  {mbp_g 3.7 mbn_g_b 4.9 mbn_g 5.5 mbn_off 6.1}
+set vert {mbn_g_b 57.15 mbn_g 57.75 mbn_off 58.35 mbp_g 59.55 chg 31.15 dis 35.15}
 set gates {0 mbn_off 1 chg 2 dis 3 mbp_g 4 mbn_g_b 5 mbn_g 6 mbp_g}
 # Left and right strip nets of each column. Supply strips also tie to their ring.
 set pstrips {
@@ -369,10 +371,10 @@ foreach {net x} $vert {
 }
 
 # vdd5: MC gate, deep n-well ring, logic top track, pin
-rect metal1 29.0 21.7 29.4 [expr {$yA-5.16}]
-via1 29.2 21.85
-rect metal2 27.0 0 29.0 22.0
-track metal2 21.7 27.0 $c(0)
+rect metal1 29.0 [dict get $top vdd5] 29.4 [expr {$yA-5.16}]
+via1 29.2 [expr {[dict get $top vdd5]+0.15}]
+rect metal2 27.0 0 29.0 [expr {[dict get $top vdd5]+0.3}]
+track metal2 [dict get $top vdd5] 27.0 $c(0)
 
 # MWG: drain PW from above, gate well_rx down to its pin, source on vss
 rect metal1 [expr {$xMWG-0.23}] 0.9 [expr {$xMWG+0.23}] [expr {$yMWG-5.005}]

@@ -312,3 +312,10 @@ def test_timing_without_an_exit_fails():
     vectors["shunt_on"] = steps(time, [0.6e-6])
     with pytest.raises(measure.MeasureError):
         measure.sequencer_timing(time, vectors, 1.8)
+
+
+def test_a_vector_of_an_extracted_cell_is_found_by_its_schematic_name():
+    vectors = {"time": np.array([0.0, 1.0]), "v(xdut.xtx_p_g)": np.array([1.0, 2.0])}
+    assert list(measure.vector(vectors, "xdut.xtx_p.g")) == [1.0, 2.0]
+    with pytest.raises(measure.MeasureError):
+        measure.vector(vectors, "xdut.xtx_n.g")

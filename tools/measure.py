@@ -77,10 +77,14 @@ def read_raw(path):
 
 
 def vector(vectors, name):
+    """A saved vector by its schematic name. An extracted cell is flat, so xdut.xtx_p.g is then
+    saved as xdut.xtx_p_g, and that name is tried too."""
     name = name.lower()
     if name in ("0", "gnd"):
         return np.zeros_like(vectors["time"])
-    for key in (name, f"v({name})"):
+    top, _, inner = name.partition(".")
+    flat = f"{top}.{inner.replace('.', '_')}" if inner else name
+    for key in (name, f"v({name})", flat, f"v({flat})"):
         if key in vectors:
             return vectors[key]
     raise MeasureError(f"no vector {name}")

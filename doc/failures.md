@@ -94,3 +94,36 @@ copy of the model without its 900 pOhm series resistance runs.
 estimated 400 um2 and 80 um of well at about 2.5 V of reverse bias). The deep n-well to substrate
 diode keeps the kit's model, which runs because its voltage never moves (the deep n-well is on
 vdd5, a DC source in every bench). A bench that ramps vdd5 would stop in the same way.
+
+## mbn_g_b kicked above vdd5 when MBP turns off
+
+**Seen.** System bench at ff_hot on the schematic (`signoff sim signoff/sucre.toml system
+--corner ff_hot`, at 13551f8): 5.582 V gate-drain on MDP1 and MDN1, 18 mV under the 5.6 V row.
+A short deck of the core with gear at 0.2 ns gave the same 5.580 V, at the exit, when chg falls.
+
+**Cause.** chg falling turns MBP off, and its gate mbp_g rises by 5.5 V in about 0.3 ns. That edge
+couples through MDP2's gate-drain overlap onto mbn_g_b, which only the 4 um MDP1 holds at vdd5,
+so mbn_g_b rose 80 mV above the rail.
+
+**Fix.** MDP1 is 8 um and MDP2 2 um, so the holder is twice as strong and the coupling half as
+large. The worst oxide voltage at ff_hot is 5.572 V (`make step-check`, schematic at 795611f), now
+on MBP, whose gate is kicked above vdd5 by chg's edge while boot_b sits 43 mV below ground.
+
+**Tried.** MCP1 and MCP2 at L = 1 um, to slow mbp_g down, gave 5.592 V: chg's own edge then lifts
+the weaker mbp_g. Reverted. MBN at half its width halves its gate-drain kick on boot_b, and moved
+the worst figure only from 5.566 V to 5.564 V in the short deck, onto MCN2 and MWG, so it was
+not adopted. The margin is 28 mV at ff_hot, not the 50 mV we aimed for. The remaining cases are
+several nodes of the boot_b drive and the level-shifter latches, each 40 to 70 mV beyond a rail
+for a nanosecond.
+
+## Interleaved strips of MR couple the PMUT pin into the RX pin
+
+**Seen.** The first drawing of the RX half, with pmut and rx metal over the full length of MR's
+ten source and drain strips, extracted to 9.4 fF from pmut to rx inside the cell.
+
+**Cause.** The strips sit 0.6 um apart over 10 um, li and met1 side by side, so MR's own wiring
+set the spike, not the core's wiring.
+
+**Fix.** pmut's met1 covers only the upper half of its strips and rx's only the lower half, and
+the diffusion contacts cover 70 % of the finger. The cell extracts to 3.6 fF, for about 2 ohm more
+on-resistance in a DC run of the cell.
