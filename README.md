@@ -72,15 +72,47 @@ between the PMUT and RX nets will set the real figure.
 | Peak of G against the substrate, MC's drain (system.charger_drain_v) | | 9.42 V | 8.42 V | 10.45 V |
 | RX settling to 1 mV of 0.9 V after transmit (system.rx_settle_us) | | 18.3 us | 18.5 us | 19.7 us |
 
+## Layout
+
+![Layout of the switch core](doc/layout.png)
+
+The switch core (level shifters, TX halves, RX halves and sense cells, without the sequencer) is
+drawn by Magic scripts in `layout/`, one for each leaf cell and `sucre_core.tcl`, which places
+and wires them. `make layout` writes the GDS under `build/layout/`. The TX halves sit at the
+outer edges, each in its own deep n-well on vdd5, with a grounded substrate strip between them
+and the RX row. The five level shifters form one row across the middle, and the N side is the
+mirror image of the P side. The picture above is made from the GDS by `tools/layout_png.py`.
+
+We traded area for isolation. The core is about 188 um by 215 um (40355 um2, the
+`sucre_core.area_um2` figure of `signoff run signoff/sucre_core.toml`), and much of it is
+routing channel, so that no PMUT wire runs beside an RX wire or a series gate wire. The
+extracted capacitances that matter are below (`signoff extract signoff/sucre_core.toml` on
+this commit).
+
+| Coupling | Extracted |
+|---|---|
+| pmutp to rxp, pmutn to rxn | 3.6 fF each |
+| pmutp to rxn, pmutn to rxp | below the extraction's threshold |
+| each PMUT pin to the series gates (rx_gate) | 3.4 fF |
+| G to fixed nets (boot_b, vdd5, vss), each side | 24 fF |
+
+Most of the pmut-to-rx figure is MR's own source and drain strips, whose metal is staggered
+to keep it this low (see the design failures). A 2 mV spike would need about 0.6 pF, and the
+0.5 mV stretch row about 150 fF.
+
 ## Use
 
 The main job, the whole switch with its sequencer at the typical corner:
 
     make system
 
-The tests, the project's own and then the whole sign-off:
+The tests, the project's own and then the whole sign-off of both configurations:
 
     make check
+
+Outside CI, `make crossings` runs the shortest benches at the crossings of the supply,
+temperature and passive ranges (see `doc/crossings.md`), and `make step-check` runs the system
+bench at ff_hot with step limits of 1 ns and 0.2 ns.
 
 ## Sign-off
 
@@ -89,14 +121,21 @@ figures to the locked limits of the specification in `signoff/sucre.limits.toml`
 `SIGNOFF PASS`, its last line, means signed off. `signoff/pending` lists every row, cell and
 planted fault that is not met or not built yet, with its reason, and CI prints it.
 
+There are two configurations. `signoff/sucre.toml` holds every row of the specification and
+simulates the extracted core in every bench. `signoff/sucre_core.toml` holds the drawn core's
+DRC (the kit's KLayout deck and Magic's full rules), its LVS against the cell netlists, and the
+RX on-resistance on the core alone.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | xschem schematics and symbols of the leaf blocks, and the core netlist |
+| layout/ | Magic scripts of the leaf cells and of the core |
 | rtl/ | the sequencer and its self-checking testbench |
 | benches/ | ngspice decks of the sign-off benches |
-| tools/ | measurements of the benches, and the netlister of the synthesised sequencer |
+| tools/ | measurements of the benches, the netlister of the synthesised sequencer, the layout picture |
 | tests/ | known-answer tests of the measurements |
-| doc/ | design review findings and design failures |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| crossings/ | the configuration of the crossings run, outside CI |
+| doc/ | design review findings, design failures, the crossings table and the layout picture |
+| signoff/ | sign-off configurations, locked limits and the pending list |

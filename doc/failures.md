@@ -90,31 +90,44 @@ voltage in the cell is 5.53 V at ff_hot.
 with "timestep too small" as soon as the voltage across it moves, even alone with a resistor. A
 copy of the model without its 900 pOhm series resistance runs.
 
-**Workaround.** The PW to deep n-well junction of each TX half is a 110 fF capacitor (an
-estimated 400 um2 and 80 um of well at about 2.5 V of reverse bias). The deep n-well to substrate
-diode keeps the kit's model, which runs because its voltage never moves (the deep n-well is on
-vdd5, a DC source in every bench). A bench that ramps vdd5 would stop in the same way.
+**Workaround, then removed.** The first cut modelled the PW to deep n-well junction of each TX
+half as a 110 fF capacitor and kept the kit's deep n-well to substrate diode. LVS refuses the
+capacitor, and Magic extracts neither junction without the photo layer, so both left the cell
+with the layout. The extracted core has no junction at PW, which the pending list says. PW is
+driven by MWT or MWG in every state but the one step where it floats, so the missing 110 fF
+mostly changes how fast it moves.
 
 ## mbn_g_b kicked above vdd5 when MBP turns off
 
 **Seen.** System bench at ff_hot on the schematic (`signoff sim signoff/sucre.toml system
 --corner ff_hot`, at 13551f8): 5.582 V gate-drain on MDP1 and MDN1, 18 mV under the 5.6 V row.
-A short deck of the core with gear at 0.2 ns gave the same 5.580 V, at the exit, when chg falls.
+A short deck of the core with gear at 0.2 ns (run outside the project and not kept) gave the
+same 5.580 V, at the exit, when chg falls.
 
 **Cause.** chg falling turns MBP off, and its gate mbp_g rises by 5.5 V in about 0.3 ns. That edge
 couples through MDP2's gate-drain overlap onto mbn_g_b, which only the 4 um MDP1 holds at vdd5,
 so mbn_g_b rose 80 mV above the rail.
 
-**Fix.** MDP1 is 8 um and MDP2 2 um, so the holder is twice as strong and the coupling half as
-large. The worst oxide voltage at ff_hot is 5.572 V (`make step-check`, schematic at 795611f), now
-on MBP, whose gate is kicked above vdd5 by chg's edge while boot_b sits 43 mV below ground.
+**First fix, on the schematic.** MDP1 at 8 um and MDP2 at 2 um gave 5.572 V at ff_hot
+(`make step-check`, schematic at 795611f).
 
-**Tried.** MCP1 and MCP2 at L = 1 um, to slow mbp_g down, gave 5.592 V: chg's own edge then lifts
-the weaker mbp_g. Reverted. MBN at half its width halves its gate-drain kick on boot_b, and moved
-the worst figure only from 5.566 V to 5.564 V in the short deck, onto MCN2 and MWG, so it was
-not adopted. The margin is 28 mV at ff_hot, not the 50 mV we aimed for. The remaining cases are
-several nodes of the boot_b drive and the level-shifter latches, each 40 to 70 mV beyond a rail
-for a nanosecond.
+**Then seen on the extracted core.** The system bench at tt on the extracted core (the first
+whole `signoff run signoff/sucre.toml` after the layout, at 2d233f5) gave 5.265 V on MCN1, against
+5.095 V on the schematic, and the short deck on the extracted core gave 5.761 V at ff_hot. The
+logic tracks of the TX half ran mbp_g beside mbn_g_b at 0.3 um spacing in every channel, 5.3 fF
+in all. With the stronger MDP1, mbn_g_b's rise at the entry now kicked mbp_g 0.26 V above vdd5.
+
+**Fix.** mbp_g's tracks moved to the edge of each channel, beside vdd5, chg or an empty slot
+(1.6 fF left to mbn_g_b), MDP1 went back to 4 um with MDP2 kept at 2 um, and MFP, which holds
+mbn_off, went to 4 um. The short deck on the extracted core gives 5.576 V at ff_hot.
+
+**Tried.** MCP1 and MCP2 at L = 1 um, to slow mbp_g down, gave 5.592 V on the schematic: chg's own
+edge then lifts the weaker mbp_g. MCP1 and MCP2 at 4 um on the extracted core moved the kick onto
+mbn_off (5.632 V). MBN at half its width halves its gate-drain kick on boot_b, and moved the worst
+figure only from 5.566 V to 5.564 V on the schematic, so it was not adopted. The margin is about
+25 mV at ff_hot, not the 50 mV we aimed for. Several nodes of the boot_b drive and the level
+shifter latches each go 40 to 80 mV beyond a rail for a nanosecond at the fast corner, so a
+larger margin needs slower 5 V logic edges throughout, not another single device.
 
 ## Interleaved strips of MR couple the PMUT pin into the RX pin
 
