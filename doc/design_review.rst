@@ -78,7 +78,7 @@ there is one.
      - The SkyWater SKY130 device details, section "5.0V native NMOS FET", give the range of
        the models as VDS 0 to 5.5 V, VGS 0 to 5.5 V and VBS +0.3 to -5.5 V. The drain-to-body
        voltage is VDS plus the magnitude of VBS, so the system bench prints both. VDS stays
-       inside (4.97 V at ff_hot). VBS reaches -5.61 V at ff_hot during a reset in transmit,
+       inside (4.91 V at ff_hot). VBS reaches -5.60 V at ff_hot during a reset in transmit,
        when MBN's gate lifts the floating boot_b about 0.1 V above vdd5, so the case stays on
        the pending list with that figure.
      - ``system.charger_vds_v`` and ``system.charger_vbs_v``

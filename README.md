@@ -46,31 +46,40 @@ A transmit request takes about 0.5 us to reach count 5 and tx_ready follows 16 c
 tx_req falls during a pulse, SUCRE stays in transmit until both PMUT pins have read low for a
 whole dwell. On the way out it holds count 1 for 128 cycles, so the PMUT rings down into the
 shunt. A reset puts the switch at count 1 at once and it then steps to receive the same way. The
-front end's bias (100 kΩ in the benches) then needs about 18 us to settle the receive pins within
+front end's bias (100 kΩ in the benches) then needs about 20 us to settle the receive pins within
 1 mV.
 
 ## Results
 
-Schematic with junction areas and estimated wire loads. The layout is not drawn yet, so no
-figure is from extracted transistors. Every figure comes from `signoff run signoff/sucre.toml`
-on this commit: the rows from the table it writes in `build/signoff/sucre/spec/`, and the
-figures without a limit from the system bench's output in the same run. The spike is far below
-its limit on the schematic because MR's drain-source capacitance is tiny, so the extracted wiring
-between the PMUT and RX nets will set the real figure.
+Every bench simulates the switch core as extracted from its layout, with C-only parasitics.
+The sequencer, and the kit buffers that the benches drive the core through, are the kit's
+cells from their SPICE netlists. The figures come from the clean-clone `.ci/run` of commit
+6f6c366 with the longer run limits added (`signoff run signoff/sucre.toml`, run folders under
+`build/signoff/sucre/spec/`). The spike is the worst of the nominal run and 10 mismatch samples
+at each corner. The main row adds 3 mismatch samples of the system bench at each corner.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| On-voltage across MT during an edge (tx_edge.von_v) | at most 0.3 V | 0.081 V | 0.074 V | 0.096 V |
-| TX 10-90 % rise into 20 pF (tx_edge.rise_ns) | at most 24 ns | 20.1 ns | 20.1 ns | 20.1 ns |
-| Worst on-voltage over the burst, sequencer in the loop (system.tx_on_v) | at most 0.3 V | 0.081 V | 0.074 V | 0.096 V |
-| Largest oxide voltage, every MOSFET (system.oxide_v) | at most 5.6 V | 5.08 V | 4.59 V | 5.58 V |
-| Lowest bootstrap voltage (system.boot_vgs_v) | at least 3.0 V | 4.36 V | 3.87 V | 4.89 V |
-| RX on-resistance at 0.9 V (rx_ron.ron_ohm) | at most 100 Ω | 21.0 Ω | 21.6 Ω | 22.6 Ω |
-| Spike at an RX output, worst of 10 mismatch samples (spike.peak_mv) | at most 2 mV (0.5 mV stretch) | 0.0005 mV | 0.0003 mV | 0.0025 mV |
-| RX-mode current, clock stopped (idle.iq_ua) | at most 2 uA at tt | 0.004 uA | | |
-| Deepest dip of G below ground (system.g_dip_mv) | | 44 mV | 41 mV | 44 mV |
-| Peak of G against the substrate, MC's drain (system.charger_drain_v) | | 9.42 V | 8.42 V | 10.45 V |
-| RX settling to 1 mV of 0.9 V after transmit (system.rx_settle_us) | | 18.3 us | 18.5 us | 19.7 us |
+| Figure | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| On-voltage across MT during an edge (tx_edge.von_v) | at most 0.3 V | 0.076 V | 0.069 V | 0.090 V | extracted |
+| TX 10-90 % rise into 20 pF (tx_edge.rise_ns) | at most 24 ns | 20.09 ns | 20.09 ns | 20.10 ns | extracted |
+| Worst on-voltage over the burst, sequencer in the loop (system.tx_on_v) | at most 0.3 V | 0.076 V | 0.069 V | 0.090 V | extracted |
+| Largest oxide voltage, every MOSFET (system.oxide_v) | at most 5.6 V | 5.078 V | 4.581 V | 5.581 V | extracted |
+| Lowest bootstrap voltage (system.boot_vgs_v) | at least 3.0 V | 4.32 V | 3.83 V | 4.83 V | extracted |
+| RX on-resistance at 0.9 V (rx_ron.ron_ohm) | at most 100 Ω | 19.7 Ω | 20.2 Ω | 21.2 Ω | extracted |
+| Spike at an RX output, worst of 11 runs (spike.peak_mv) | at most 2 mV (0.5 mV stretch) | 0.0093 mV | 0.0083 mV | 0.0112 mV | extracted |
+| RX-mode current, clock stopped (idle.iq_ua) | at most 2 uA at tt | 0.0033 uA | | | extracted |
+| Deepest dip of G below ground (system.g_dip_mv) | | 45 mV | 42 mV | 45 mV | extracted |
+| MC drain-source peak (system.charger_vds_v) | 5.5 V model range | 4.38 V | 3.89 V | 4.91 V | extracted |
+| MC body-source extreme (system.charger_vbs_v) | -5.5 V model range | -5.10 V | -4.60 V | -5.60 V | extracted |
+| Dead time between the bootstrap phases (system.dead_time_ns) | | 79.9 ns | 79.9 ns | 79.9 ns | extracted |
+| Ring-down hold at count 1 (system.ringdown_us) | | 2.56 us | 2.56 us | 2.56 us | extracted |
+| RX settling to 1 mV of 0.9 V after transmit (system.rx_settle_us) | | 19.7 us | 19.9 us | 21.1 us | extracted |
+
+The oxide figure at ff_hot leaves 19 mV to its row, on the NAND that drives MBP, and MC's
+body-source voltage passes the model range by 0.1 V at a reset in transmit. The design
+failures tell how the first came about, and the pending list keeps the second. The spike is
+set by the 3.6 fF from each PMUT pin to its RX pin in the layout, two decades under the row.
+Runs at the crossings of the supply, temperature and passive ranges are in `doc/crossings.md`.
 
 ## Layout
 

@@ -1,10 +1,11 @@
 # Design failures
 
 Each entry is a failure met while bringing up the switch, with what caused it and what fixed it.
-Figures are on the schematic with estimated wire loads. System bench figures come from
+Up to the layout, figures are on the schematic with estimated wire loads, and each entry says
+where a figure is from the extracted core instead. System bench figures come from
 `signoff sim signoff/sucre.toml system --corner CORNER` at the corner named, and the level
-shifter and TX half figures from their own block decks, which were run outside the project and
-are not kept.
+shifter and TX half figures from their own block decks or short decks of the core, which were
+run outside the project and are not kept.
 
 ## PMUT ring-down swings the receive pin below ground
 
