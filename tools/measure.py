@@ -99,7 +99,10 @@ def crossing(time, values, level, start=0.0, rising=True):
     candidates = np.nonzero(above[1:] & ~above[:-1] & after[1:])[0]
     if candidates.size == 0:
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {start:g} s")
-    index = candidates[0]
+    return _interpolate(time, values, level, candidates[0])
+
+
+def _interpolate(time, values, level, index):
     t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
@@ -402,9 +405,7 @@ def _last_crossing(time, values, level, before, rising):
     candidates = np.nonzero(above[1:] & ~above[:-1] & (time[1:] <= before))[0]
     if candidates.size == 0:
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} before {before:g} s")
-    index = candidates[-1]
-    t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return _interpolate(time, values, level, candidates[-1])
 
 
 SYSTEM_PROBES = ["pulse_p", "pulse_n", "txp", "txn", "pmutp", "pmutn", "rxp", "rxn", "tx_req_level", "tx_ready",
