@@ -99,7 +99,10 @@ there is one.
        take about 35 minutes.
      - minor
      - The system bench uses a 1 ns step limit.
-     - CI time. A clean-clone ``.ci/run`` of this version took 12 minutes on 8 cores.
+     - CI time. A clean-clone ``.ci/run`` of the first cut took 12 minutes on 8 cores. With the
+       extracted core it took 58 minutes (0a342e8, 8 cores, nothing else running), most of it in
+       the twelve system runs (15 to 20 minutes each) and the 33 spike runs. That is over the
+       30 minutes aimed for, so the system bench's cost is the next thing to cut.
    * - R2-1
      - At count 5 with tx_ready high, tx_req falls just before a clock edge and the pulser,
        never told to stop, starts a 500 ns pulse 10 ns later. The synchronised pin bits still
