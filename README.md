@@ -54,8 +54,8 @@ front end's bias (100 kΩ in the benches) then needs about 20 us to settle the r
 Every bench simulates the switch core as extracted from its layout, with C-only parasitics.
 The sequencer, and the kit buffers that the benches drive the core through, are the kit's
 cells from their SPICE netlists. The figures come from the clean-clone `.ci/run` of commit
-6f6c366 with the longer run limits added (`signoff run signoff/sucre.toml`, run folders under
-`build/signoff/sucre/spec/`). The spike is the worst of the nominal run and 10 mismatch samples
+0a342e8 (`signoff run signoff/sucre.toml`, run folders under `build/signoff/sucre/spec/`),
+which ended SIGNOFF OPEN with only the pending rows open. The spike is the worst of the nominal run and 10 mismatch samples
 at each corner. The main row adds 3 mismatch samples of the system bench at each corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | From |
