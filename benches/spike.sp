@@ -26,12 +26,13 @@ xfront_n rxn vss front_end
 clow_p pmut_low_p 0 5f
 clow_n pmut_low_n 0 5f
 
-* Gear, since the trapezoidal rule rings on the 5 V gate nodes.
+* Gear, since the trapezoidal rule rings on the 5 V gate nodes. A 0.5 ns step limit gave a peak
+* within 0.3 % of a 50 ps limit at tt, in a third of the time.
 .options method=gear
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 2.75u 0 50p
+tran 10p 2.75u 0 0.5n
 wrdata spike.txt v(pulse_p) v(pulse_n) v(rxp) v(rxn)
 .endc
 .end

@@ -31,6 +31,6 @@ clow_n pmut_low_n 0 5f
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 2.2u 0 0.2n
-wrdata tx_edge.txt v(pulse_p) v(pulse_n) v(txp) v(txn) v(pmutp) v(pmutn)
+wrdata tx_edge.txt v(pulse_p) v(pulse_n) v(txp) v(txn) v(pmutp) v(pmutn) v(xdut.xtx_p.g) v(xdut.xtx_n.g)
 .endc
 .end
