@@ -1,4 +1,4 @@
-# SUCRE build: cell netlists, layout, sequencer for co-simulation, synthesised sequencer, tests.
+# SUCRE build: cell netlists, layout, sequencer for co-simulation, synthesised and routed sequencer, tests.
 
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
@@ -10,9 +10,9 @@ CELLS := sucre_ls sucre_tx sucre_rx sucre_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout rtl synth logic test system check crossings step-check clean
+.PHONY: all netlists layout rtl synth flow logic test system check crossings step-check clean
 
-all: netlists layout rtl synth build/system_save.spice
+all: netlists layout rtl synth flow build/system_save.spice
 
 netlists: $(NETLISTS)
 
@@ -52,6 +52,16 @@ build/rtl/sucre_seq_syn.v: rtl/sucre_seq.sv
 
 build/rtl/sucre_seq_cells.spice: build/rtl/sucre_seq_syn.v tools/cells_to_spice.py
 	$(PYTHON) tools/cells_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
+
+# Sequencer through the stock ORFS flow, sky130hd, to the routed GDS and its DRC.
+FLOW_RESULTS := build/flow/results/sky130hd/sucre_seq/base
+FLOW_DRC := build/flow/reports/sky130hd/sucre_seq/base/6_drc.lyrdb
+
+flow: $(FLOW_DRC)
+
+$(FLOW_DRC) $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.gds &: rtl/sucre_seq.sv flow/config.mk flow/sucre_seq.sdc flow/run.sh
+	@mkdir -p build
+	flow/run.sh > build/flow.log 2>&1 || (tail -30 build/flow.log; exit 1)
 
 # Self-checking sequencer testbench, on the RTL and on the synthesised cells.
 logic: build/rtl/sucre_seq_syn.v
