@@ -63,15 +63,18 @@ $(FLOW_DRC) $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.gds &: rtl/sucre_s
 	@mkdir -p build
 	flow/run.sh > build/flow.log 2>&1 || (tail -30 build/flow.log; exit 1)
 
-# Self-checking sequencer testbench, on the RTL and on the synthesised cells.
-logic: build/rtl/sucre_seq_syn.v
+# Self-checking sequencer testbench, on the RTL, the synthesised cells and the routed netlist.
+logic: build/rtl/sucre_seq_syn.v $(FLOW_RESULTS)/6_final.v
 	@mkdir -p build/logic
 	@iverilog -g2012 -o build/logic/rtl.vvp rtl/sucre_seq.sv rtl/sucre_seq_tb.sv
 	@vvp -n build/logic/rtl.vvp > build/logic/rtl.log; grep -h '^failures' build/logic/rtl.log | sed 's/^/rtl run: /'
 	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -o build/logic/cells.vvp \
 	    $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v build/rtl/sucre_seq_syn.v rtl/sucre_seq_tb.sv
 	@vvp -n build/logic/cells.vvp > build/logic/cells.log; grep -h '^failures' build/logic/cells.log | sed 's/^/cell netlist run: /'
-	@$(PYTHON) tools/logic_failures.py build/logic/rtl.log build/logic/cells.log
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -o build/logic/routed.vvp \
+	    $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v $(FLOW_RESULTS)/6_final.v rtl/sucre_seq_tb.sv
+	@vvp -n build/logic/routed.vvp > build/logic/routed.log; grep -h '^failures' build/logic/routed.log | sed 's/^/routed netlist run: /'
+	@$(PYTHON) tools/logic_failures.py build/logic/rtl.log build/logic/cells.log build/logic/routed.log
 
 test:
 	$(PYTHON) -m pytest -q tests
