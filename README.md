@@ -143,8 +143,9 @@ RX on-resistance on the core alone.
 | layout/ | Magic scripts of the leaf cells and of the core |
 | rtl/ | the sequencer and its self-checking testbench |
 | benches/ | ngspice decks of the sign-off benches |
-| tools/ | measurements of the benches, the netlister of the synthesised sequencer, the layout picture |
+| flow/ | the sequencer's configuration, constraints and run script for the OpenROAD flow |
+| tools/ | measurements of the benches, the netlister of the synthesised sequencer, the flow figures, the layout pictures |
 | tests/ | known-answer tests of the measurements |
 | crossings/ | the configuration of the crossings run, outside CI |
-| doc/ | design review findings, design failures, the crossings table and the layout picture |
+| doc/ | design review findings, design failures, the crossings table and the layout pictures |
 | signoff/ | sign-off configurations, locked limits and the pending list |
