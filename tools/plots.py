@@ -1,0 +1,133 @@
+"""Datasheet plots from the run folders of a sign-off run."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, read_raw, read_table, vector  # noqa: E402
+
+SIZE = (6.4, 3.6)
+DPI = 100
+
+
+def _save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+def _window(time, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"the run has no points between {start:g} and {stop:g} s")
+    return inside
+
+
+def tx_edge(folder, out):
+    data = read_table(folder / "tx_edge.txt")
+    time = data["time"]
+    inside = _window(time, 0.98e-6, 1.58e-6)
+    figure, axis = plt.subplots(figsize=SIZE)
+    for name, label in (("pulse_p", "pulser (open circuit)"), ("pmutp", "pmutp"), ("xdut.xtx_p.g", "G of MT_P")):
+        axis.plot(time[inside] * 1e6, vector(data, name)[inside], label=label)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title("TX pulse into 20 pF, bootstrapped gate")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="center right")
+    _save(figure, out / "tx_edge.png")
+
+
+def spike(folder, out):
+    data = read_table(folder / "spike.txt")
+    time = data["time"]
+    inside = _window(time, 0.98e-6, 1.12e-6)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 4.4), sharex=True,
+                                         gridspec_kw={"height_ratios": [1, 2]})
+    top.plot(time[inside] * 1e6, vector(data, "pulse_p")[inside])
+    top.set_ylabel("pulser (V)")
+    top.grid(alpha=0.3)
+    for side in "pn":
+        values = vector(data, f"rx{side}")
+        base = np.interp(0.999e-6, time, values)
+        bottom.plot(time[inside] * 1e6, (values[inside] - base) * 1e6, label=f"rx{side}")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("RX output change (uV)")
+    bottom.grid(alpha=0.3)
+    bottom.legend()
+    top.set_title("Spike at the RX outputs during a 5 V, 20 ns TX edge on the P side")
+    _save(figure, out / "spike.png")
+
+
+def system(folder, out):
+    vectors = read_raw(folder / "system.raw")
+    time = vector(vectors, "time")
+    inside = _window(time, 0.0, 16e-6)
+    logic = ["tx_req_level", "tx_ready", "shunt_on", "rx_on", "boot_dis", "boot_chg"]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 5.0), sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 2]})
+    for offset, name in enumerate(logic):
+        top.plot(time[inside] * 1e6, vector(vectors, name)[inside] / 1.8 * 0.8 + 1.1 * (len(logic) - 1 - offset))
+    top.set_yticks([1.1 * (len(logic) - 1 - offset) + 0.4 for offset in range(len(logic))])
+    top.set_yticklabels(["tx_req", "tx_ready", "shunt_on", "rx_on", "boot_dis", "boot_chg"])
+    top.grid(alpha=0.3)
+    for name, label in (("pmutp", "pmutp"), ("xdut.xtx_p.g", "G of MT_P"), ("rxp", "rxp")):
+        bottom.plot(time[inside] * 1e6, vector(vectors, name)[inside], label=label, linewidth=0.8)
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("V")
+    bottom.grid(alpha=0.3)
+    bottom.legend(loc="upper right", fontsize="small")
+    top.set_title("One transmit request with a 10 us burst, sequencer in the loop")
+    _save(figure, out / "system.png")
+
+
+def rx_resistance(table, out):
+    table = Path(table)
+    if not table.is_file():
+        raise MeasureError(f"{table} is missing; run make model-ron first")
+    with table.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise MeasureError(f"{table} has no rows")
+    volts = np.array([float(row["v"]) for row in rows])
+    ohms = np.array([float(row["ron_ohm"]) for row in rows])
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.plot(volts, ohms)
+    axis.axhline(100, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("voltage at the RX switch (V)")
+    axis.set_ylabel("RX on-resistance (ohm)")
+    axis.set_title("RX on-resistance over the receive range, model at tt")
+    axis.grid(alpha=0.3)
+    _save(figure, out / "rx_resistance.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet plots from sign-off run folders.")
+    parser.add_argument("--runs", default="build/signoff/sucre/spec", help="the spec folder of a sign-off run")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--ron", default="build/model/ron.csv", help="the table of make model-ron")
+    parser.add_argument("--out", default="doc")
+    arguments = parser.parse_args(argv)
+    runs, out = Path(arguments.runs), Path(arguments.out)
+    try:
+        tx_edge(runs / "tx_edge" / arguments.corner, out)
+        spike(runs / "spike" / arguments.corner, out)
+        system(runs / "system" / arguments.corner, out)
+        rx_resistance(arguments.ron, out)
+    except (MeasureError, OSError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
