@@ -39,15 +39,18 @@ xfront_p rxp vss front_end
 xfront_n rxn vss front_end
 .include benches/board.spice
 
-* The PMUT pins charge through the front end's 100 kohm (about 2.4 us), so we wait 20 us.
+* The PMUT pins charge through the front end's 100 kohm (about 2.4 us), so we wait 25 us.
 * Nothing is printed unless both shunts are off and both series switches on while we measure.
 .csparam vdd5_level={vdd5}
 .control
-tran 10n 25u 0 20n
-meas tran i18 avg i(vdd18) from=24u to=25u
-meas tran i5 avg i(vdd5) from=24u to=25u
-meas tran shunt_gate_max max v(xdut.shunt_gate) from=24u to=25u
-meas tran series_gate_min min v(xdut.rx_gate) from=24u to=25u
+set wr_singlescale
+set wr_vecnames
+tran 10n 30u 0 20n
+meas tran i18 avg i(vdd18) from=29u to=30u
+meas tran i5 avg i(vdd5) from=29u to=30u
+meas tran shunt_gate_max max v(xdut.shunt_gate) from=29u to=30u
+meas tran series_gate_min min v(xdut.rx_gate) from=29u to=30u
+wrdata idle.txt v(shunt_on) v(rxp) v(rxn)
 if (shunt_gate_max < 0.1) & (series_gate_min > vdd5_level - 0.1)
   let iq_ua = -(i18 + i5) * 1e6
   print iq_ua

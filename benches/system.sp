@@ -9,7 +9,7 @@ vss vss 0 0
 * from 2, request drops at 12.3. (b) request at 16, drops at 18.25 in the middle of a txp pulse.
 * (c) request at 22, two pulses, request drops at 23.99 just before the next pulse would start,
 * which the pulser then withholds. (d) request at 28, reset at 29.5 with the pulser idle.
-* Then 22 us of receive for the front end's bias to settle.
+* The switch is back in receive at about 32.3 us, and the run ends at 34 us.
 vclk clk_src 0 pulse(0 {vdd} 5n 0.5n 0.5n 9.5n 20n)
 vrst rst_src 0 pwl(0 0 0.1u 0 0.1005u {vdd} 29.5u {vdd} 29.5005u 0 29.6u 0 29.6005u {vdd})
 vreq req_src 0 pwl(0 0 0.5u 0 0.5005u {vdd} 12.3u {vdd} 12.3005u 0 16u 0 16.0005u {vdd}
@@ -74,7 +74,7 @@ clow_n pmut_low_n 0 2f
 .options method=gear
 .include build/system_save.spice
 .control
-tran 0.5n 52u 0 $&step_limit
+tran 0.5n 34u 0 $&step_limit
 write system.raw
 .endc
 .end

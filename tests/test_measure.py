@@ -141,6 +141,42 @@ def test_settle_that_never_happens_fails():
         measure.settle_time(time, 0.8 * np.ones_like(time), 0.9, 1e-3, 0.0)
 
 
+# idle: receive pins after the shunts open
+
+def idle_run(folder, tau_p, tau_n, opened=3e-6):
+    time = np.arange(0, 30e-6, 5e-9)
+    shunt = np.where((time > 0.2e-6) & (time < opened), 1.8, 0.0)
+    columns = {"time": time, "v(shunt_on)": shunt}
+    for side, tau in (("p", tau_p), ("n", tau_n)):
+        columns[f"v(rx{side})"] = 0.9 * (1.0 - np.exp(-np.clip(time - opened, 0, None) / tau))
+    write_table(folder / "idle.txt", columns)
+
+
+@pytest.mark.parametrize("tau_p, tau_n", [(2.2e-6, 1.1e-6), (1.1e-6, 2.2e-6)])
+def test_idle_settle_is_the_slower_side_from_the_last_shunt_fall(tmp_path, tau_p, tau_n):
+    idle_run(tmp_path, tau_p, tau_n)
+    figures = measure.idle(tmp_path, 1.8)
+    assert figures["rx_settle_us"] == pytest.approx(2.2 * np.log(900), rel=2e-3)
+
+
+def test_idle_settle_counts_from_the_shunt_opening_not_from_zero(tmp_path):
+    idle_run(tmp_path, 1e-6, 1e-6, opened=6e-6)
+    assert measure.idle(tmp_path, 1.8)["rx_settle_us"] == pytest.approx(np.log(900), rel=2e-3)
+
+
+def test_idle_without_a_shunt_fall_fails(tmp_path):
+    time = np.arange(0, 30e-6, 5e-9)
+    write_table(tmp_path / "idle.txt", {"time": time, "v(shunt_on)": np.zeros_like(time),
+                                        "v(rxp)": 0.9 + 0 * time, "v(rxn)": 0.9 + 0 * time})
+    with pytest.raises(measure.MeasureError):
+        measure.idle(tmp_path, 1.8)
+
+
+def test_idle_without_its_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.idle(tmp_path, 1.8)
+
+
 # bench files
 
 def test_tx_edge_bench_on_a_known_waveform(tmp_path):

@@ -367,11 +367,16 @@ def system(folder, vdd5, vdd18):
     figures["charger_vbs_v"] = worst(body_source, min)
 
     figures |= sequencer_timing(time, vectors, vdd18)
-
-    # settling of the receive pins after the last return to receive
-    back = requests[-1][1]
-    figures["rx_settle_us"] = worst(settle_time(time, vector(vectors, f"rx{side}"), 0.9, 1e-3, back) for side in "pn") * 1e6
     return figures
+
+
+def idle(folder, vdd18):
+    """Settling of the receive pins to 1 mV of the front end's 0.9 V once the shunts open."""
+    data = read_table(Path(folder) / "idle.txt")
+    time = data["time"]
+    opened = _last_crossing(time, vector(data, "shunt_on"), 0.5 * vdd18, time[-1], False)
+    return {"rx_settle_us": worst(settle_time(time, vector(data, f"rx{side}"), 0.9, 1e-3, opened)
+                                  for side in "pn") * 1e6}
 
 
 def sequencer_timing(time, vectors, vdd18):
@@ -423,7 +428,7 @@ def system_saves(texts):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one SUCRE bench run.")
-    parser.add_argument("bench", choices=["tx_edge", "spike", "system", "saves"])
+    parser.add_argument("bench", choices=["tx_edge", "spike", "system", "idle", "saves"])
     parser.add_argument("paths", nargs="+", help="the run folder, or for saves the deck and its netlist files")
     parser.add_argument("--vdd5", type=float)
     parser.add_argument("--vdd18", type=float, default=1.8)
@@ -437,6 +442,8 @@ def main(argv=None):
         folder = arguments.paths[0]
         if arguments.bench == "system":
             figures = system(folder, arguments.vdd5, arguments.vdd18)
+        elif arguments.bench == "idle":
+            figures = idle(folder, arguments.vdd18)
         else:
             figures = globals()[arguments.bench](folder, arguments.vdd5)
     except (MeasureError, OSError) as error:
