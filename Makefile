@@ -10,9 +10,9 @@ CELLS := sucre_ls sucre_tx sucre_rx sucre_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout rtl synth logic test system check crossings step-check clean
+.PHONY: all netlists layout rtl synth model logic test system check crossings step-check clean
 
-all: netlists layout rtl synth build/system_save.spice
+all: netlists layout rtl synth model build/system_save.spice
 
 netlists: $(NETLISTS)
 
@@ -52,6 +52,13 @@ build/rtl/sucre_seq_syn.v: rtl/sucre_seq.sv
 
 build/rtl/sucre_seq_cells.spice: build/rtl/sucre_seq_syn.v tools/cells_to_spice.py
 	$(PYTHON) tools/cells_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
+
+# Behavioural model for ngspice (pre_osdi)
+model: build/model/sucre.osdi
+
+build/model/sucre.osdi: model/sucre.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || (cat build/model/openvaf.log; exit 1)
 
 # Self-checking sequencer testbench, on the RTL and on the synthesised cells.
 logic: build/rtl/sucre_seq_syn.v
