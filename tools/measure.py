@@ -23,15 +23,16 @@ class MeasureError(Exception):
 
 # waveform files
 
-def read_table(path):
-    """A wrdata file with one time column and a header line of vector names."""
+def read_table(path, scale="time"):
+    """A wrdata file with one scale column (time, unless a sweep or a frequency) and a header
+    line of vector names."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = path.read_text().split("\n")
     names = [name.lower() for name in lines[0].split()]
-    if len(names) < 2 or names[0] != "time":
-        raise MeasureError(f"{path}: the first line does not name time and the vectors")
+    if len(names) < 2 or names[0] != scale:
+        raise MeasureError(f"{path}: the first line does not name {scale} and the vectors")
     try:
         rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:
@@ -39,7 +40,7 @@ def read_table(path):
     if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(names):
         raise MeasureError(f"{path}: expected {len(names)} columns on every line")
     if np.any(np.diff(rows[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return {name: rows[:, column] for column, name in enumerate(names)}
 
 
