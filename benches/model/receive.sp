@@ -1,4 +1,7 @@
 * SUCRE model fit: RX on-resistance over the receive range
+* The test drops are a few millivolts on levels of volts, too fine for the default tolerances.
+.option reltol=1e-6 vntol=1n
+
 vdd18 vdd18 0 {vdd}
 vdd5 vdd5 0 {vdd5}
 vss vss 0 0
