@@ -10,7 +10,7 @@ CELLS := sucre_ls sucre_tx sucre_rx sucre_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout rtl synth model logic test system check crossings step-check clean
+.PHONY: all netlists layout rtl synth model logic test system check crossings step-check clean model-ron model-spike
 
 all: netlists layout rtl synth model build/system_save.spice
 
@@ -70,7 +70,7 @@ logic: build/rtl/sucre_seq_syn.v
 	@vvp -n build/logic/cells.vvp > build/logic/cells.log; grep -h '^failures' build/logic/cells.log | sed 's/^/cell netlist run: /'
 	@$(PYTHON) tools/logic_failures.py build/logic/rtl.log build/logic/cells.log
 
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
 system: all
@@ -83,6 +83,15 @@ clean:
 # ranges, and the system bench at ff_hot with two step limits.
 crossings: all
 	signoff run crossings/sucre_crossings.toml
+
+# Outside CI: records of the behavioural model, with the parameters of the model bench's tt run.
+MODEL_RUN ?= build/signoff/sucre.sim.model/spec/model/tt
+
+model-ron: model
+	$(PYTHON) tools/model_records.py ron $(MODEL_RUN)
+
+model-spike: model build/netlist/sucre_rx.spice
+	$(PYTHON) tools/model_records.py spike $(MODEL_RUN)
 
 step-check: all
 	for limit in 1n 0.2n; do \

@@ -339,3 +339,112 @@ def test_run_deck_fails_when_an_output_is_missing_or_old(tmp_path, monkeypatch):
 def test_run_deck_fails_on_an_unfilled_marker(tmp_path, monkeypatch):
     with pytest.raises(measure.MeasureError):
         run_small_deck(tmp_path, monkeypatch, "* small\nr1 a 0 @other@\n.end\n", [])
+
+
+# the model in ngspice
+
+import model_records  # noqa: E402
+
+KNOWN = {"g0": 50e-3, "h": 10e-3, "tx_rs": 10.0, "tx_k": 40e-3, "tx_vt": 0.8, "v_boot": 4.3,
+         "r_shunt": 10.0, "c_off": 5e-15, "c_out": 200e-15}
+CORNER = [".param vdd=1.8", ".param vdd5=5", ".temp 27"]
+
+
+@pytest.fixture
+def records(tmp_path, monkeypatch):
+    if not model_bench.OSDI.is_file():
+        pytest.fail(f"{model_bench.OSDI} is missing; run make model first")
+    monkeypatch.setattr(model_records, "OUT", tmp_path)
+    monkeypatch.setattr(model_records, "RECORDS", tmp_path / "model_records.md")
+    return tmp_path
+
+
+def test_model_follows_the_rx_law(records):
+    level, *resistances = model_records.ron_record(KNOWN, CORNER)
+    assert level == pytest.approx(np.linspace(0, 1.8, 19), abs=1e-3)
+    # the front end's 100 kohm bias resistor is in parallel with the switch
+    for resistance in resistances:
+        assert resistance == pytest.approx(1 / (50e-3 - 10e-3 * level + 1 / 100e3), rel=1e-4)
+
+
+def test_model_spike_is_a_r_shunt_c_off_over_the_ramp(records):
+    ramp_time = 1.25 * 20e-9
+    peak = model_records.spike_of(KNOWN, CORNER, 20e-9, "known")
+    assert peak == pytest.approx(5.0 / ramp_time * 10.0 * 5e-15, rel=0.02)
+    doubled = model_records.spike_of(KNOWN | {"c_off": 10e-15}, CORNER, 40e-9, "slower")
+    assert doubled == pytest.approx(peak, rel=0.02)
+
+
+def test_model_spike_on_the_comparison_edges_of_both_sides(records):
+    markers = {"root": model_bench.ROOT, "osdi": model_bench.OSDI}
+    model_bench.run_deck("edge_model", records, CORNER + model_bench.parameter_lines(KNOWN), markers,
+                         ["edge_model.txt"])
+    peaks = model_bench.spike_peaks(records / "edge_model.txt", 5.0)
+    for side in "pn":
+        assert peaks[side] == pytest.approx(5.0 / 25e-9 * 10.0 * 5e-15, rel=0.02)
+
+
+# records
+
+def write_run(folder, corner="tt", drop=None, garble=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(f"* {corner}\n.param vdd=1.8\n.param vdd5=5.0\n.temp 27\n")
+    lines = ["model bench: starting"]
+    for name, figure, scale in model_bench.PARAMETERS:
+        if figure == drop:
+            continue
+        text = f"{KNOWN[name] * scale:.6g}"
+        lines.append(f"{figure} = {'5x8' if figure == garble else text}")
+    lines.append("spike_err_db = 0.1")
+    (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_read_figures_of_a_tt_run(tmp_path):
+    write_run(tmp_path / "tt")
+    values, printed = model_records.read_figures(tmp_path / "tt")
+    for name, value in KNOWN.items():
+        assert values[name] == pytest.approx(value, rel=1e-5)
+    assert printed["spike_err_db"] == 0.1
+
+
+@pytest.mark.parametrize("change", [{"corner": "ss_cold"}, {"drop": "c_off_ff"}, {"garble": "g0_ms"}])
+def test_read_figures_of_a_wrong_run_fails(tmp_path, change):
+    write_run(tmp_path / "tt", **change)
+    with pytest.raises(measure.MeasureError):
+        model_records.read_figures(tmp_path / "tt")
+
+
+def test_read_figures_without_a_run_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model_records.read_figures(tmp_path / "tt")
+    assert model_records.main(["ron", str(tmp_path / "tt")]) == 1
+
+
+def test_corner_lines_keep_the_parameters_alone(tmp_path):
+    write_run(tmp_path)
+    lines = model_records.corner_lines(tmp_path)
+    assert lines == [".param vdd=1.8", ".param vdd5=5.0", ".temp 27"]
+    assert model_records.corner_value(lines, "vdd5") == 5.0
+
+
+def test_limits_are_the_locked_rows():
+    assert model_records.limit("rx_spike", "mV") == 2.0
+    assert model_records.limit("rx_on_resistance", "ohm") == 100
+    with pytest.raises(measure.MeasureError):
+        model_records.limit("rx_spike", "uV")
+
+
+@pytest.mark.parametrize("value, within", [(1.99, True), (2.0, True), (2.01, False)])
+def test_verdict_marks_a_row_over_the_limit(value, within):
+    assert (model_records.verdict(value, 2.0) == "yes") == within
+
+
+def test_a_section_is_replaced_and_the_others_kept(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_records, "RECORDS", tmp_path / "model_records.md")
+    model_records.write_section("## First", ["one"])
+    model_records.write_section("## Second", ["two"])
+    model_records.write_section("## First", ["three"])
+    text = (tmp_path / "model_records.md").read_text()
+    assert text.startswith(model_records.TITLE)
+    assert "one" not in text
+    assert text.index("## First") < text.index("three") < text.index("## Second") < text.index("two")
