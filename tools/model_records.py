@@ -1,6 +1,6 @@
-"""Records of the behavioural model outside CI: the RX on-resistance over the receive range, and
-the spike against edge time and against the shunt's width, from the parameters that the model
-bench printed at tt. Each writes a CSV under build/model/ and its section of doc/model_records.md."""
+"""Records of the behavioural model outside CI: the RX on-resistance over the receive range, and the
+spike against edge time and against the shunt's width, with the parameters that the model bench
+printed at tt."""
 
 import argparse
 import csv
@@ -29,8 +29,8 @@ SHUNT_WIDTHS_UM = [0.5, 1, 2, 5, 15, 45, 135, 270]
 TITLE = "# Model records"
 INTRODUCTION = """The behavioural model (`model/sucre.va`) is run here with the parameters that the model bench
 fitted to the extracted core at tt. `make model-ron` and `make model-spike` each rewrite their own
-section, from the run folder named in it. These runs take longer than CI allows, and a row over
-the specification's limit is kept and marked."""
+section, from the run folder named in it. They need that run of the model bench first, so CI does
+not make them. A row over the specification's limit is kept and marked."""
 
 
 # inputs
