@@ -10,9 +10,9 @@ CELLS := sucre_ls sucre_tx sucre_rx sucre_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout rtl synth flow logic test system check crossings step-check clean
+.PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check clean model-ron model-spike
 
-all: netlists layout rtl synth flow build/system_save.spice
+all: netlists layout rtl synth flow model build/system_save.spice
 
 netlists: $(NETLISTS)
 
@@ -53,6 +53,13 @@ build/rtl/sucre_seq_syn.v: rtl/sucre_seq.sv
 build/rtl/sucre_seq_cells.spice: build/rtl/sucre_seq_syn.v tools/cells_to_spice.py
 	$(PYTHON) tools/cells_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
+# Behavioural model for ngspice (pre_osdi)
+model: build/model/sucre.osdi
+
+build/model/sucre.osdi: model/sucre.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || (cat build/model/openvaf.log; exit 1)
+
 # Sequencer through the stock ORFS flow, sky130hd, to the routed GDS and its DRC.
 FLOW_RESULTS := build/flow/results/sky130hd/sucre_seq/base
 FLOW_DRC := build/flow/reports/sky130hd/sucre_seq/base/6_drc.lyrdb
@@ -80,7 +87,7 @@ logic: build/rtl/sucre_seq_syn.v $(FLOW_RESULTS)/6_final.v
 	@vvp -n build/logic/routed.vvp > build/logic/routed.log; grep -h '^failures' build/logic/routed.log | sed 's/^/routed netlist run: /'
 	@$(PYTHON) tools/logic_failures.py build/logic/rtl.log build/logic/cells.log build/logic/routed.log
 
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
 system: all
@@ -93,6 +100,15 @@ clean:
 # ranges, and the system bench at ff_hot with two step limits.
 crossings: all
 	signoff run crossings/sucre_crossings.toml
+
+# Outside CI: records of the behavioural model, with the parameters of the model bench's tt run.
+MODEL_RUN ?= build/signoff/sucre.sim.model/spec/model/tt
+
+model-ron: model
+	$(PYTHON) tools/model_records.py ron $(MODEL_RUN)
+
+model-spike: model build/netlist/sucre_rx.spice
+	$(PYTHON) tools/model_records.py spike $(MODEL_RUN)
 
 step-check: all
 	for limit in 1n 0.2n; do \
