@@ -55,13 +55,15 @@ there is one.
      - A decoded binary count passes through illegal codes while its flops switch.
      - minor
      - Each output has its own flop, loaded from the decode of the next count.
-     - Logic testbench, run on the RTL and on the synthesised kit-cell netlist (``make logic``)
+     - Logic testbench, run on the RTL, the synthesised kit-cell netlist and the routed
+       netlist of the flow (``make logic``)
    * - DR6
      - After the return to receive the front end must re-bias about 24 pF through its bias
        resistor, which takes about 17 us with 100 kohm.
      - minor
-     - The system bench prints the settling time and the datasheet states the bias it assumes.
-     - ``system.rx_settle_us``
+     - The idle bench prints the settling time from the shunts opening, and the datasheet
+       states the bias it assumes.
+     - ``idle.rx_settle_us`` at tt
    * - DR7
      - The plan's charge-sharing formula gave the loss of bootstrap voltage as the move of G.
      - minor
