@@ -71,8 +71,8 @@ $(FLOW_DRC) $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.gds &: rtl/sucre_s
 	flow/run.sh > build/flow.log 2>&1 || (tail -30 build/flow.log; exit 1)
 
 # The committed picture of the routed sequencer, outside all.
-doc/sequencer_layout.png: $(FLOW_RESULTS)/6_final.gds tools/routed_png.py
-	$(PYTHON) tools/routed_png.py $< $@
+doc/sequencer_layout.png: $(FLOW_RESULTS)/6_final.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py --metal $< $@
 
 # Self-checking sequencer testbench, on the RTL, the synthesised cells and the routed netlist.
 logic: build/rtl/sucre_seq_syn.v $(FLOW_RESULTS)/6_final.v

@@ -147,6 +147,23 @@ The model's RX pins follow the transistors' through all four edges, to within 0.
 offset included (115 uV, from the front end's bias through R_shunt). What the model leaves out is
 the 0.4 uV blip that each edge's corners put on the other side's RX pin.
 
+## The model under a planted fault
+
+The planted fault tests/faults/narrow_series_switch.patch draws MR at a tenth of its width, in the
+schematic and the layout alike. We applied it to a copy of commit b8f62f7 and ran the model bench
+at tt (`signoff sim signoff/sucre.toml model --corner tt`). The fit follows the slip, and the
+model still matches the transistors on the comparison edges.
+
+| Figure | As drawn | MR at a tenth |
+|---|---|---|
+| g0_ms | 58.69 | 5.777 |
+| h_ms_per_v | 9.213 | 0.991 |
+| c_off_ff | 3.627 | 1.007 |
+| spike_transistor_uv | 9.246 | 2.653 |
+| spike_err_db | 0.0006 | 0.29 |
+
+In sign-off the same fault is caught by the row rx_on_resistance, which it fails at every corner.
+
 ## Records
 
 `make model-ron` and `make model-spike` run the model over the whole receive range and against
