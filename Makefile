@@ -10,7 +10,7 @@ CELLS := sucre_ls sucre_tx sucre_rx sucre_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check clean model-ron model-spike
+.PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check clean model-ron model-spike plots
 
 all: netlists layout rtl synth flow model build/system_save.spice
 
@@ -69,6 +69,11 @@ flow: $(FLOW_DRC)
 $(FLOW_DRC) $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.gds &: rtl/sucre_seq.sv flow/config.mk flow/sucre_seq.sdc flow/run.sh
 	@mkdir -p build
 	flow/run.sh > build/flow.log 2>&1 || (tail -30 build/flow.log; exit 1)
+
+# Datasheet curves from the tt run folders of a whole sign-off run and the model's RX sweep,
+# outside all.
+plots:
+	$(PYTHON) tools/plots.py --runs build/signoff/sucre/spec --ron build/model/ron.csv --out doc
 
 # The committed picture of the routed sequencer, outside all.
 doc/sequencer_layout.png: $(FLOW_RESULTS)/6_final.gds tools/layout_png.py

@@ -103,8 +103,12 @@ there is one.
      - The system bench uses a 1 ns step limit.
      - CI time. A clean-clone ``.ci/run`` of the first cut took 12 minutes on 8 cores. With the
        extracted core it took 58 minutes (0a342e8, 8 cores, nothing else running), most of it in
-       the twelve system runs (15 to 20 minutes each) and the 33 spike runs. That is over the
-       30 minutes aimed for, so the system bench's cost is the next thing to cut.
+       the twelve system runs (15 to 20 minutes each) and the 33 spike runs. The system bench
+       now ends 2 us after its return to receive (34 us, not 52 us), and the receive pins'
+       settling moved to the idle bench. The spike bench's step limit went from 50 ps to
+       0.5 ns, which moved the tt peak by 0.3 %. With the model, the flow and the faults added,
+       the clean-clone ``.ci/run`` of b8f62f7 took 31.7 minutes (8 cores, nothing else running
+       for its first 27 minutes), and a system run took about 10 minutes.
    * - R2-1
      - At count 5 with tx_ready high, tx_req falls just before a clock edge and the pulser,
        never told to stop, starts a 500 ns pulse 10 ns later. The synchronised pin bits still

@@ -51,35 +51,30 @@ front end's bias (100 kΩ in the benches) then needs about 20 us to settle the r
 
 ## Results
 
-Every bench simulates the switch core as extracted from its layout, with C-only parasitics.
-The sequencer, and the kit buffers that the benches drive the core through, are the kit's
-cells from their SPICE netlists. The figures come from the clean-clone `.ci/run` of commit
-0a342e8 (`signoff run signoff/sucre.toml`, run folders under `build/signoff/sucre/spec/`),
-which ended SIGNOFF OPEN with only the pending rows open. The spike is the worst of the nominal run and 10 mismatch samples
-at each corner. The main row adds 3 mismatch samples of the system bench at each corner.
+Every locked row of the specification is met at every corner, with the core as extracted from
+its layout, the sequencer in the loop and mismatch where the specification asks for it. The
+datasheet (`doc/datasheet.md`) gives each row with its limit, its worst figure at each corner,
+where the figure comes from (extracted core, model or routed sequencer) and the run that made
+it, together with the timing, the behavioural model's fitted parameters and the main curves.
+The figures there come from the clean-clone `.ci/run` of commit b8f62f7, which ended with
+SIGNOFF PASS for both configurations.
 
-| Figure | Limit | tt | ss_cold | ff_hot | From |
-|---|---|---|---|---|---|
-| On-voltage across MT during an edge (tx_edge.von_v) | at most 0.3 V | 0.076 V | 0.069 V | 0.090 V | extracted |
-| TX 10-90 % rise into 20 pF (tx_edge.rise_ns) | at most 24 ns | 20.09 ns | 20.09 ns | 20.10 ns | extracted |
-| Worst on-voltage over the burst, sequencer in the loop (system.tx_on_v) | at most 0.3 V | 0.076 V | 0.069 V | 0.090 V | extracted |
-| Largest oxide voltage, every MOSFET (system.oxide_v) | at most 5.6 V | 5.078 V | 4.581 V | 5.581 V | extracted |
-| Lowest bootstrap voltage (system.boot_vgs_v) | at least 3.0 V | 4.32 V | 3.83 V | 4.83 V | extracted |
-| RX on-resistance at 0.9 V (rx_ron.ron_ohm) | at most 100 Ω | 19.7 Ω | 20.2 Ω | 21.2 Ω | extracted |
-| Spike at an RX output, worst of 11 runs (spike.peak_mv) | at most 2 mV (0.5 mV stretch) | 0.0093 mV | 0.0083 mV | 0.0112 mV | extracted |
-| RX-mode current, clock stopped (idle.iq_ua) | at most 2 uA at tt | 0.0033 uA | | | extracted |
-| Deepest dip of G below ground (system.g_dip_mv) | | 45 mV | 42 mV | 45 mV | extracted |
-| MC drain-source peak (system.charger_vds_v) | 5.5 V model range | 4.38 V | 3.89 V | 4.91 V | extracted |
-| MC body-source extreme (system.charger_vbs_v) | -5.5 V model range | -5.10 V | -4.60 V | -5.60 V | extracted |
-| Dead time between the bootstrap phases (system.dead_time_ns) | | 79.9 ns | 79.9 ns | 79.9 ns | extracted |
-| Ring-down hold at count 1 (system.ringdown_us) | | 2.56 us | 2.56 us | 2.56 us | extracted |
-| RX settling to 1 mV of 0.9 V after transmit (system.rx_settle_us) | | 19.7 us | 19.9 us | 21.1 us | extracted |
+| Row | Limit | Worst over the corners |
+|---|---|---|
+| TX on-voltage during an edge | 0.3 V | 0.090 V at ff_hot |
+| TX rise into 20 pF | 24 ns | 20.10 ns at ff_hot |
+| Oxide voltage, every MOSFET | 5.6 V | 5.581 V at ff_hot |
+| Bootstrap voltage | at least 3.0 V | 3.83 V at ss_cold |
+| RX on-resistance | 100 Ω | 21.2 Ω at ff_hot |
+| Spike at an RX output | 2 mV (0.5 mV stretch) | 0.0112 mV at ff_hot |
+| RX-mode current | 2 uA at tt | 0.0034 uA |
+| Model spike against the extracted core | 3 dB | 0.048 dB at ss_cold |
+| Sequencer flow: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 3.85 ns, 0.10 ns |
 
 The oxide figure at ff_hot leaves 19 mV to its row, on the NAND that drives MBP, and MC's
-body-source voltage passes the model range by 0.1 V at a reset in transmit. The design
-failures tell how the first came about, and the pending list keeps the second. The spike is
-set by the 3.6 fF from each PMUT pin to its RX pin in the layout, two decades under the row.
-Runs at the crossings of the supply, temperature and passive ranges are in `doc/crossings.md`.
+body-source voltage passes its model range by 0.1 V at a reset in transmit. The design
+failures tell how the first came about, and the pending list keeps the second. Runs at the
+crossings of the supply, temperature and passive ranges are in `doc/crossings.md`.
 
 ## Layout
 
@@ -119,9 +114,17 @@ The tests, the project's own and then the whole sign-off of both configurations:
 
     make check
 
+The behavioural model, the sequencer's flow and the datasheet curves:
+
+    make model                 # build/model/sucre.osdi, for ngspice's pre_osdi
+    make flow                  # the routed sequencer under build/flow/
+    make plots                 # the datasheet curves, from the run folders of a whole sign-off
+
 Outside CI, `make crossings` runs the shortest benches at the crossings of the supply,
 temperature and passive ranges (see `doc/crossings.md`), and `make step-check` runs the system
-bench at ff_hot with step limits of 1 ns and 0.2 ns.
+bench at ff_hot with step limits of 1 ns and 0.2 ns. `make model-ron` and `make model-spike` run
+the model over the whole receive range and against the edge time and the shunt's width (see
+`doc/model_records.md`). The plots need matplotlib, which CI does not install.
 
 ## Sign-off
 
@@ -135,6 +138,21 @@ simulates the extracted core in every bench. `signoff/sucre_core.toml` holds the
 DRC (the kit's KLayout deck and Magic's full rules), its LVS against the cell netlists, and the
 RX on-resistance on the core alone.
 
+Four planted faults show that the checks catch real slips. Each is a patch under `tests/faults/`
+that signoff applies to a copy of the project and its build, and each must turn a passing item
+into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| narrow_series_switch | MR drawn and netlisted at a tenth of its width | rx_on_resistance (sucre) |
+| narrow_tx_switch | MT drawn and netlisted with two fingers instead of ten | tx_on_voltage (sucre) |
+| short_dwell | the sequencer dwells two cycles instead of four | logic_bench (sucre) |
+| open_bootstrap_plate | the via2 strip from CB's met3 plate to pmut left out | lvs (sucre_core) |
+
+The layout fault sits in `signoff/sucre_core.toml`, because the models configuration runs no
+LVS. A circuit slip changes the schematic and the layout alike, since every bench simulates the
+extracted core. The first one also moves the model's fitted g0 to a tenth (see `doc/model.md`).
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -142,10 +160,11 @@ RX on-resistance on the core alone.
 | cells/ | xschem schematics and symbols of the leaf blocks, and the core netlist |
 | layout/ | Magic scripts of the leaf cells and of the core |
 | rtl/ | the sequencer and its self-checking testbench |
+| model/ | the Verilog-A behavioural model |
 | benches/ | ngspice decks of the sign-off benches |
 | flow/ | the sequencer's configuration, constraints and run script for the OpenROAD flow |
-| tools/ | measurements of the benches, the netlister of the synthesised sequencer, the flow figures, the layout pictures |
-| tests/ | known-answer tests of the measurements |
+| tools/ | measurements of the benches, the model bench and records, the netlister of the synthesised sequencer, the flow figures, the datasheet curves and layout pictures |
+| tests/ | known-answer tests of the measurements, the planted faults (tests/faults/) |
 | crossings/ | the configuration of the crossings run, outside CI |
-| doc/ | design review findings, design failures, the crossings table and the layout pictures |
+| doc/ | the datasheet and its curves, the model's notes and records, design review findings, design failures, the crossings table |
 | signoff/ | sign-off configurations, locked limits and the pending list |

@@ -162,7 +162,8 @@ model still matches the transistors on the comparison edges.
 | spike_transistor_uv | 9.246 | 2.653 |
 | spike_err_db | 0.0006 | 0.29 |
 
-In sign-off the same fault is caught by the row rx_on_resistance, which it fails at every corner.
+In sign-off the same fault is caught by the row rx_on_resistance, which it fails at every corner
+(203 to 216 ohm in the faults check of the clean-clone `.ci/run` of commit b8f62f7).
 
 ## Records
 

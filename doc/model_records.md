@@ -5,9 +5,12 @@ fitted to the extracted core at tt. `make model-ron` and `make model-spike` each
 section, from the run folder named in it. They need that run of the model bench first, so CI does
 not make them. A row over the specification's limit is kept and marked.
 
+The tables below were made from the model bench's tt run in the clean-clone `.ci/run` of commit
+b8f62f7, by `make model-ron model-spike MODEL_RUN=build/signoff/sucre/spec/model/tt`.
+
 ## RX on-resistance over the receive range
 
-From the model bench's tt run in `build/signoff/sucre.sim.model/spec/model/tt` (g0_ms = 58.6908, h_ms_per_v = 9.21291).
+From the model bench's tt run in `build/signoff/sucre/spec/model/tt` (g0_ms = 58.6908, h_ms_per_v = 9.21291).
 The extracted core's figures are those of the bench's own receive sweep in that run. The row's limit is 100 ohm, and the CSV is `build/model/ron.csv`.
 
 | Common mode (V) | Model (ohm) | Extracted core (ohm) | Within 100 ohm |
@@ -31,9 +34,10 @@ The extracted core's figures are those of the bench's own receive sweep in that 
 | 1.6 | 22.74 | 22.88 | yes |
 | 1.7 | 23.23 | 23.51 | yes |
 | 1.8 | 23.74 | 24.22 | yes |
+
 ## Spike at an RX output
 
-From the model bench's tt run in `build/signoff/sucre.sim.model/spec/model/tt` (r_shunt_ohm = 12.7478, c_off_ff = 3.62702, c_out_ff = 183.3).
+From the model bench's tt run in `build/signoff/sucre/spec/model/tt` (r_shunt_ohm = 12.7478, c_off_ff = 3.62702, c_out_ff = 183.3).
 One txp pulse of 5 V swings each way into the board loads, and the spike is the worse of the two RX outputs. The row's limit is 2 mV, and the CSV is `build/model/spike.csv`.
 
 Against the 10-90 % edge time, with MS at its drawn 135 um:

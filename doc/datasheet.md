@@ -1,0 +1,244 @@
+# SUCRE datasheet
+
+SUCRE is a differential single-pole double-throw transmit/receive switch for one channel of a
+wearable ultrasound chip, in SKY130. It connects the two electrodes of a bimorph PMUT either to a
+0 to 5 V pulser or to a 1.8 V receive front end. Each side has a bootstrapped NMOS transmit switch
+(MT, a 5 V device in its own deep n-well) and a series-shunt receive switch (MR and MS). Five level
+shifters carry the commands of a small sequencer from 1.8 V to 5 V, and a sense cell on each PMUT
+pin tells the sequencer when the pin is back near ground. The sequencer is synthesisable
+SystemVerilog, placed and routed with the kit's standard cells.
+
+```
+  txp ──50 Ω pulser── MT_P ──┬── pmutp ── MR_P ──┬── rxp (front end, 0.9 V bias)
+                  G_P ─┤CB_P├─┘      │            MS_P
+         MC_P, boot_b pair, wells    sense_P      │
+                                     │           vss
+  tx_req, clk, rst_n ─► sequencer ─► kit buffers ─► level shifters
+                          ▲  shunt_on, rx_on, well_rx, boot_dis, boot_chg
+                          └── pmut_low_p, pmut_low_n
+  txn ──── (mirror image) ──── pmutn ── MR_N ── rxn
+```
+
+In transmit, the bootstrap capacitor CB has been charged to about vdd5 less a threshold through
+the native device MC, and it holds that voltage between MT's gate (G) and its source while the
+source follows the pulse. MT's on-resistance is then the same at 0 V and at 5 V. In receive, MR
+connects each PMUT pin to its front-end input, and MT's gate and p-well are held at ground. In
+transmit, MS holds each RX pin to ground, and the off MR with its wiring leaves a few femtofarads
+from the PMUT pin to the RX pin. A transmit edge therefore puts a small spike on the RX pins, which
+is set by that capacitance, MS's on-resistance and the edge rate.
+
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| txp, txn | input | 0 to vdd5 | pulser, 50 Ω source, 20 ns edges |
+| pmutp, pmutn | inout | 0 to vdd5 | PMUT electrodes, 20 pF each |
+| rxp, rxn | output | 0 to 1.8 V | front-end inputs, 2 pF each, biased at 0.9 V by the front end |
+| tx_req | input | 1.8 V | high requests transmit |
+| clk | input | 1.8 V | 50 MHz |
+| rst_n | input | 1.8 V | asynchronous reset, low active |
+| tx_ready | output | 1.8 V | bootstrap charged, the pulser may fire |
+| vdd18, vdd5, vss | supply | | 1.8 V and 5 V, each within 10 % |
+
+## Modes
+
+The sequencer walks a count between receive (0) and transmit (5), one step after each dwell of
+four clock cycles. Each output has its own flop, loaded from the decode of the next count, so no
+output glitches while the count changes.
+
+| Count | shunt_on | rx_on | well_rx | boot_dis | boot_chg | State of the switch |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 1 | 1 | 1 | 0 | receive |
+| 1 | 1 | 1 | 1 | 1 | 0 | both RX switches on, the ring-down hold and the reset state |
+| 2 | 1 | 0 | 1 | 1 | 0 | RX pins held by the shunts |
+| 3 | 1 | 0 | 0 | 1 | 0 | p-wells follow their PMUT pins |
+| 4 | 1 | 0 | 0 | 0 | 0 | dead time, G released |
+| 5 | 1 | 0 | 0 | 0 | 1 | transmit, CB charging and held |
+
+The shunts close before the series switches open, and the series switches conduct again before
+the shunts release, so an RX pin never floats. The wells move before either TX switch conducts.
+
+## Pulser interface
+
+The pulser must obey three rules:
+
+- It stays low until tx_ready is high.
+- It never starts a rising edge once tx_req has fallen. tx_ready falls together with tx_req to
+  tell it so, and a pulse already under way may finish.
+- rst_n is asserted only while the pulser is idle, because only a running clock can order the
+  exit from a pulse.
+
+## Timing
+
+The times below are from the system bench at tt, in the run given under Electrical
+characteristics, for its second request, which starts from receive.
+
+| Step | Time after the edge of tx_req |
+|---|---|
+| shunt_on rises (count 1) | 128 ns |
+| rx_on falls (count 2) | 208 ns |
+| boot_dis falls (count 4) | 368 ns |
+| boot_chg rises (count 5) | 448 ns |
+| tx_ready rises, 16 cycles after count 5 | 767 ns |
+
+When tx_req falls, tx_ready falls at once. SUCRE stays in transmit until both PMUT pins have
+read low for a whole dwell, so a pulse in flight always ends first. The counter then steps down
+and holds count 1 for 128 cycles (2.56 us), so that a PMUT still ringing from a burst at
+resonance rings down into the shunt, before it releases the shunts. In the bench, tx_req fell
+0.3 us after the last pulse, boot_chg fell 128 ns later, rx_on rose 368 ns after tx_req, and the
+shunts opened 2.93 us after it. A reset puts the switch at count 1 at once (boot_chg falls within
+3 ns), and after its release the counter steps down to receive the same way.
+
+Once the shunts open, the front end's bias must charge the PMUT electrode through the series
+switch. With the 100 kΩ bias of the benches this takes 17 us to come within 1 mV of
+0.9 V (idle.rx_settle_us at tt).
+
+## Board models
+
+Every figure assumes these loads, which the benches share (benches/board.spice).
+
+| Part | Model |
+|---|---|
+| Pulser | 0 to vdd5, 50 Ω, 20 ns 10-90 % edges (a 25 ns ramp) |
+| PMUT electrode | 20 pF, with a motional branch resonant at 1 MHz (coupling factor k² of 2 %, Q of 4) |
+| Front-end input | 2 pF, biased at 0.9 V through 100 kΩ |
+| Sequencer outputs | sky130_fd_sc_hd__buf_2 between the sequencer and the level shifters |
+
+## Electrical characteristics
+
+Every analog bench simulates the switch core as extracted from its layout, with C-only
+parasitics, and the benches drive it through kit buffer cells from their SPICE netlists. signoff
+labels these rows "met on the schematic" because those buffers have no layout of their own. The
+figures come from the clean-clone `.ci/run` of commit b8f62f7 (`make check`, run folders under `build/signoff/sucre/spec/`). Each is the worst over the nominal run and, where the row asks for
+them, the mismatch samples at that corner (10 for the spike, 3 for the main row).
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| tx_on_voltage | tx_edge.von_v | at most 0.3 V | 0.076 V | 0.069 V | 0.090 V | extracted |
+| tx_rise | tx_edge.rise_ns | at most 24 ns | 20.09 ns | 20.09 ns | 20.10 ns | extracted |
+| oxide_stress | system.oxide_v | at most 5.6 V | 5.078 V | 4.581 V | 5.581 V | extracted |
+| bootstrap_vgs | system.boot_vgs_v | at least 3.0 V | 4.32 V | 3.83 V | 4.83 V | extracted |
+| rx_on_resistance | rx_ron.ron_ohm | at most 100 Ω | 19.7 Ω | 20.2 Ω | 21.2 Ω | extracted |
+| rx_spike | spike.peak_mv | at most 2.0 mV | 0.0092 mV | 0.0083 mV | 0.0112 mV | extracted, 10 mismatch samples |
+| idle_current | idle.iq_ua | at most 2.0 uA, tt | 0.0034 uA |  |  | extracted core and sequencer cells |
+| main_typical | system.tx_on_v | at most 0.3 V, tt | 0.076 V |  |  | extracted, sequencer in the loop |
+| main | system.tx_on_v | at most 0.3 V | 0.076 V | 0.069 V | 0.090 V | extracted, sequencer in the loop, 3 mismatch samples |
+| model_spike | model.spike_err_db | at most 3.0 dB | 0.0006 dB | 0.048 dB | 0.0013 dB | model against the extracted core |
+| logic_bench | logic.failures | 0 | 0 | | | RTL, synthesised and routed netlists in Icarus |
+| flow_violations | flow.violations | 0 | 0 | | | routed sequencer |
+| flow_setup_slack | flow.setup_slack_ns | at least 0 | 3.85 ns | | | routed sequencer, slow and fast corners with a 5 % derate |
+| flow_hold_slack | flow.hold_slack_ns | at least 0 | 0.10 ns | | | routed sequencer, slow and fast corners with a 5 % derate |
+
+The corners are tt (1.8 V, 5.0 V, 27 °C), ss_cold (1.62 V, 4.5 V, 0 °C, high R and C) and
+ff_hot (1.98 V, 5.5 V, 85 °C, low R and C). The spike stretch row (0.5 mV) is met as well. It
+gates nothing.
+
+Other figures of the same run, which no row bounds:
+
+| Figure | tt | ss_cold | ff_hot | Meaning |
+|---|---|---|---|---|
+| system.g_dip_mv | 45 mV | 42 mV | 45 mV | deepest dip of either G below ground |
+| system.charger_vds_v | 4.38 V | 3.89 V | 4.91 V | MC's drain-source peak, model range 0 to 5.5 V |
+| system.charger_vbs_v | -5.10 V | -4.60 V | -5.60 V | MC's body-source extreme, model range down to -5.5 V |
+| system.dead_time_ns | 79.9 ns | 79.9 ns | 79.9 ns | shortest dead time between the bootstrap phases |
+| system.ringdown_us | 2.56 us | 2.56 us | 2.56 us | shortest ring-down hold at count 1 |
+| idle.rx_settle_us | 17.0 us | | | RX pins within 1 mV of 0.9 V after the shunts open |
+
+MC's body-source voltage passes the -5.5 V edge of its model's range at ff_hot by about 0.1 V,
+at a reset in transmit, and it stays on the pending list. The oxide figure at ff_hot leaves
+19 mV to its row (see the design failures).
+
+## Noise
+
+ngspice has no periodic noise analysis, and the kit's fully-on nfet_g5v0d10v5 gives negative
+thermal noise in .noise, so no noise figure here is simulated. As an estimate, the series switch
+in receive adds the thermal noise of its on-resistance, 4kTR, which is 0.57 nV/√Hz for the
+19.7 Ω at tt and 0.65 nV/√Hz for 21.2 Ω at 85 °C. The front end's own 100 kΩ bias resistor, at
+41 nV/√Hz before the PMUT's capacitance shapes it, lies far above that.
+
+## Behavioural model
+
+A Verilog-A model of one channel (model/sucre.va, compiled by OpenVAF, loaded in ngspice with
+pre_osdi) holds three laws: the RX on-conductance g = g0 - h v, a TX on-resistance set by the
+bootstrap voltage, and the isolation network (C_off from PMUT to RX, R_shunt and C_out) that sets
+the spike to about A R_shunt C_off / t_r. The model bench fits every parameter to the extracted
+core at each corner, then runs the model and the transistors on the same edges. doc/model.md
+gives the laws and the fits.
+
+| Fitted parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| g0 (mS) | 58.69 | 59.61 | 53.27 |
+| h (mS/V) | 9.21 | 12.08 | 7.07 |
+| tx_rs (Ω) | 11.64 | 10.84 | 13.03 |
+| tx_k (mS/V) | 44.84 | 46.22 | 37.34 |
+| tx_vt (V) | 0.978 | 1.003 | 0.926 |
+| v_boot (V) | 4.431 | 3.923 | 4.974 |
+| TX on-resistance at v_boot (Ω) | 18.10 | 18.25 | 19.64 |
+| R_shunt (Ω) | 12.75 | 12.62 | 13.99 |
+| C_off (fF) | 3.627 | 3.624 | 3.641 |
+| C_out (fF) | 183.3 | 185.6 | 183.6 |
+| spike, extracted core (uV) | 9.245 | 8.279 | 11.201 |
+| spike, model (uV) | 9.246 | 8.233 | 11.202 |
+| spike_err_db (dB) | 0.0006 | 0.0483 | 0.0013 |
+
+## Sequencer
+
+The sequencer is placed and routed by the stock OpenROAD flow (OpenROAD-flow-scripts, platform
+sky130hd) from `rtl/sucre_seq.sv`, by `flow/run.sh` (`make flow`), with its 50 MHz clock. It
+holds 136 cells of sky130_fd_sc_hd besides 44 tap cells, on a die of 60.8 um by 60.8 um. The flow
+repairs timing at a slow corner (ss, 1.60 V, 100 °C) and a fast one (ff, 1.95 V, -40 °C), the
+nearest Liberty views that the kit has to the 1.62 to 1.98 V logic supply, with a 5 % derate on
+cells and nets and a hold margin of 0.1 ns. The inputs tx_req, pmut_low_p, pmut_low_n and rst_n
+are asynchronous. Each lands on a two-flop synchroniser, so its path is bounded to 10 ns with no
+hold check. The flow bench then times each corner on its own in OpenSTA, on the routed database
+with its extracted parasitics, and counts the detailed router's violations, the markers of the
+flow's KLayout DRC and the antenna checker's nets.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Setup slack | 3.85 ns | 4.61 ns |
+| Hold slack | 0.56 ns | 0.10 ns |
+| Router, DRC and antenna violations | 0 | |
+
+The self-checking testbench, with its reset test that fails on any unknown output, passes on
+the RTL, on the synthesised netlist and on the flow's routed netlist (logic.failures = 0).
+
+## Curves
+
+The plots are drawn by `tools/plots.py` (`make plots`) from the tt run folders of the clean-clone `.ci/run` of commit b8f62f7 (`make check`, run folders under `build/signoff/sucre/spec/`), and from
+`make model-ron` on the model bench's tt run.
+
+![TX edge](tx_edge.png)
+
+The pulser's rising and falling edges on the P side, with MT's gate. G rides 4.3 V above the PMUT
+pin through the whole pulse.
+
+![Spike](spike.png)
+
+The spike at both RX outputs during the P side's rising edge. rxp holds a plateau of
+R_shunt C_off times the edge rate for the length of the ramp, and rxn sees a fraction of a
+microvolt.
+
+![System](system.png)
+
+One transmit request of the system bench, with a 10 us differential burst at 1 MHz, and the exit
+through the ring-down hold.
+
+![RX on-resistance](rx_resistance.png)
+
+The RX on-resistance over the receive range, from the model and from the extracted core's own
+sweep in the model bench.
+
+## Layout
+
+![Switch core](layout.png)
+
+The switch core is about 188 um by 215 um (40355 um²). The TX halves sit at the outer edges,
+each in its own deep n-well on vdd5. A grounded substrate strip separates them from the RX row,
+and the five level shifters form one row across the middle. The N side is the mirror image of
+the P side, so both RX outputs see the same coupling. The extracted capacitance from each PMUT pin
+to its RX pin is 3.6 fF.
+
+![Routed sequencer](sequencer_layout.png)
+
+The routed sequencer, metal layers only.
