@@ -141,3 +141,41 @@ set the spike, not the core's wiring.
 **Fix.** pmut's met1 covers only the upper half of its strips and rx's only the lower half, and
 the diffusion contacts cover 70 % of the finger. The cell extracts to 3.6 fF, for about 2 ohm more
 on-resistance in a DC run of the cell.
+
+## Model spike 4 dB high with the isolation network fitted at 0 V
+
+**Seen.** The first model bench fitted C_off, R_shunt and C_out from a small-signal run in
+transmit with the PMUT pins at 0 V. The model's spike then came out about 4 dB above the
+extracted core's on the same edges (`signoff sim signoff/sucre.toml model --corner tt`, in the
+helper's worktree before b07e981).
+
+**Cause.** At 0 V, MR's drain and source sit at the same voltage, and the off switch couples
+about 60 % more there than anywhere else on the swing (C_off R_shunt of 72 fs at 0 V against
+46 fs at 0.5 V and 2.5 V, tt). A 25 ns ramp passes that point in a fraction of a nanosecond.
+
+**Fix.** The isolation network is fitted at half the swing (PMUT pins at vdd5/2). The model's
+spike now lies within 0.05 dB of the transistors' at every corner.
+
+## Bootstrap voltage from an operating point
+
+**Seen.** A DC operating point in transmit put G 4.65 V above the PMUT pin at tt, and a model
+with that bootstrap voltage gave the TX switch too low a resistance.
+
+**Cause.** In DC the native charger MC settles fully. In a transient it reaches only 4.43 V in
+the 320 ns between boot_chg and tx_ready.
+
+**Fix.** The model bench reads v_boot from a short transient of the control sequence at the
+moment tx_ready would rise. The TX law's own fit still uses DC states, in which G keeps a fixed
+charge while the pulser level is stepped.
+
+## Planted TX switch slip that opened the layout
+
+**Seen.** The first planted TX slip drew MT at a tenth of its width by narrowing each of its
+ten fingers to 1 um. The tx_edge bench then found no rising edge at the PMUT pin
+(`signoff sim signoff/sucre.toml tx_edge --corner tt` on a patched copy).
+
+**Cause.** The TX half's wiring is placed at coordinates that assume MT's 10 um fingers, so the
+narrow fingers left the PMUT strips unconnected. A failed measurement is a crash, not a catch.
+
+**Fix.** The planted slip keeps the finger width and draws two fingers instead of ten, which
+the script's wiring follows. It passes DRC and LVS, and the on-voltage reaches 0.42 V at tt.
