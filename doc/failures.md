@@ -146,8 +146,8 @@ on-resistance in a DC run of the cell.
 
 **Seen.** The first model bench fitted C_off, R_shunt and C_out from a small-signal run in
 transmit with the PMUT pins at 0 V. The model's spike then came out about 4 dB above the
-extracted core's on the same edges (`signoff sim signoff/sucre.toml model --corner tt`, in the
-helper's worktree before b07e981).
+extracted core's on the same edges (`signoff sim signoff/sucre.toml model --corner tt`, on the
+branch of the model before b07e981).
 
 **Cause.** At 0 V, MR's drain and source sit at the same voltage, and the off switch couples
 about 60 % more there than anywhere else on the swing (C_off R_shunt of 72 fs at 0 V against
