@@ -185,7 +185,8 @@ gives the laws and the fits.
 
 The sequencer is placed and routed by the stock OpenROAD flow (OpenROAD-flow-scripts, platform
 sky130hd) from `rtl/sucre_seq.sv`, by `flow/run.sh` (`make flow`), with its 50 MHz clock. It
-holds 136 cells of sky130_fd_sc_hd besides 44 tap cells, on a die of 60.8 um by 60.8 um. The flow
+holds 136 cells of sky130_fd_sc_hd besides 44 tap cells, on a die of 60.8 um by 60.8 um (the
+flow's final report in the same run). The flow
 repairs timing at a slow corner (ss, 1.60 V, 100 °C) and a fast one (ff, 1.95 V, -40 °C), the
 nearest Liberty views that the kit has to the 1.62 to 1.98 V logic supply, with a 5 % derate on
 cells and nets and a hold margin of 0.1 ns. The inputs tx_req, pmut_low_p, pmut_low_n and rst_n
