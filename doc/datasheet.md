@@ -109,8 +109,10 @@ Every figure assumes these loads, which the benches share (benches/board.spice).
 Every analog bench simulates the switch core as extracted from its layout, with C-only
 parasitics, and the benches drive it through kit buffer cells from their SPICE netlists. signoff
 labels these rows "met on the schematic" because those buffers have no layout of their own. The
-figures come from the clean-clone `.ci/run` of commit b8f62f7 (`make check`, run folders under `build/signoff/sucre/spec/`). Each is the worst over the nominal run and, where the row asks for
-them, the mismatch samples at that corner (10 for the spike, 3 for the main row).
+figures come from the clean-clone `.ci/run` of commit b8f62f7 (`make check`, run folders
+under `build/signoff/sucre/spec/`), which took 31.7 minutes on 8 cores. Each is the worst over
+the nominal run and, where the row asks for them, the mismatch samples at that corner (10 for
+the spike, 3 for the main row).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
@@ -206,8 +208,10 @@ the RTL, on the synthesised netlist and on the flow's routed netlist (logic.fail
 
 ## Curves
 
-The plots are drawn by `tools/plots.py` (`make plots`) from the tt run folders of the clean-clone `.ci/run` of commit b8f62f7 (`make check`, run folders under `build/signoff/sucre/spec/`), and from
-`make model-ron` on the model bench's tt run.
+The plots are drawn by `tools/plots.py` (`make plots`) from the tt run folders of the
+clean-clone `.ci/run` of commit b8f62f7 (`make check`, run folders under
+`build/signoff/sucre/spec/`), and from `make model-ron` on the model bench's tt run of the same
+CI run.
 
 ![TX edge](tx_edge.png)
 
