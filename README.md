@@ -45,9 +45,9 @@ running clock can order the exit from a pulse.
 A transmit request takes about 0.5 us to reach count 5 and tx_ready follows 16 cycles later. If
 tx_req falls during a pulse, SUCRE stays in transmit until both PMUT pins have read low for a
 whole dwell. On the way out it holds count 1 for 128 cycles, so the PMUT rings down into the
-shunt. A reset puts the switch at count 1 at once and it then steps to receive the same way. The
-front end's bias (100 kΩ in the benches) then needs about 20 us to settle the receive pins within
-1 mV.
+shunt. A reset puts the switch at count 1 at once and it then steps to receive the same way. Once
+the shunts open, the front end's bias (100 kΩ in the benches) needs about 17 us to settle the
+receive pins within 1 mV (idle.rx_settle_us at tt, see the datasheet).
 
 ## Results
 
