@@ -108,7 +108,8 @@ there is one.
        settling moved to the idle bench. The spike bench's step limit went from 50 ps to
        0.5 ns, which moved the tt peak by 0.3 %. With the model, the flow and the faults added,
        the clean-clone ``.ci/run`` of b8f62f7 took 31.7 minutes (8 cores, nothing else running
-       for its first 28 minutes), and a system run took about 10 minutes.
+       for its first 28 minutes), and that of 34fde8d took 32.9 minutes. A system run took about
+       10 minutes.
    * - R2-1
      - At count 5 with tx_ready high, tx_req falls just before a clock edge and the pulser,
        never told to stop, starts a 500 ns pulse 10 ns later. The synchronised pin bits still
