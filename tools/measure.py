@@ -304,8 +304,9 @@ def tx_edge(folder, vdd5):
     return {"von_v": worst(volts), "rise_ns": worst(rises) * 1e9}
 
 
-def spike(folder, vdd5):
-    data = read_table(Path(folder) / "spike.txt")
+def spike_peaks(data, vdd5, settle=None):
+    """Peak of each RX output against every pulser edge of both sides, one edge each way per side,
+    within settle of each edge (by default, the least spacing of the edges)."""
     time = data["time"]
     moments = []
     for side in "pn":
@@ -313,9 +314,16 @@ def spike(folder, vdd5):
         if len(found) != 2:
             raise MeasureError(f"side {side}: {len(found)} pulser edges, expected one each way")
         moments += found
+    moments.sort()
+    if settle is None:
+        settle = float(np.min(np.diff(moments)))
     # either output against every edge, so that coupling across the sides shows too
-    peaks = [spike_peak(time, vector(data, f"rx{side}"), sorted(moments), 200e-9) for side in "pn"]
-    return {"peak_mv": worst(peaks) * 1e3}
+    return {side: spike_peak(time, vector(data, f"rx{side}"), moments, settle) for side in "pn"}
+
+
+def spike(folder, vdd5):
+    peaks = spike_peaks(read_table(Path(folder) / "spike.txt"), vdd5, 200e-9)
+    return {"peak_mv": worst(peaks.values()) * 1e3}
 
 
 def system(folder, vdd5, vdd18):

@@ -202,17 +202,10 @@ def isolation_points(folder):
 def spike_peaks(path, vdd5):
     """Peak at each RX output against the level before every pulser edge, within the spacing of the
     edges."""
-    table = measure.read_table(path)
-    time = table["time"]
-    moments = []
-    for side in "pn":
-        found = [start for start, _, _ in measure.edges(time, vector(table, f"pulse_{side}"), vdd5)]
-        if len(found) != 2:
-            raise MeasureError(f"{path.name}: side {side} has {len(found)} pulser edges, expected one each way")
-        moments += found
-    moments.sort()
-    settle = float(np.min(np.diff(moments)))
-    return {side: measure.spike_peak(time, vector(table, f"rx{side}"), moments, settle) for side in "pn"}
+    try:
+        return measure.spike_peaks(measure.read_table(path), vdd5)
+    except MeasureError as error:
+        raise MeasureError(f"{path.name}: {error}") from None
 
 
 def spike_error_db(model, transistor):
