@@ -39,7 +39,7 @@ xfront_p rxp vss front_end
 xfront_n rxn vss front_end
 .include benches/board.spice
 
-* The PMUT pins charge through the front end's 100 kohm (about 2.4 us), so we wait 25 us.
+* The PMUT pins charge through the front end's 100 kohm (about 2.4 us), so we measure 25 us after the clock stops.
 * Nothing is printed unless both shunts are off and both series switches on while we measure.
 .csparam vdd5_level={vdd5}
 .control
