@@ -10,9 +10,18 @@ CELLS := sucre_ls sucre_tx sucre_rx sucre_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check clean model-ron model-spike plots
+.PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check clean model-ron model-spike plots python-packages plot-packages
 
-all: netlists layout rtl synth flow model build/system_save.spice
+all: python-packages netlists layout rtl synth flow model build/system_save.spice
+
+# Python packages from requirements.txt, installed only when one is missing
+python-packages:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore $$(grep -v -e '^#' -e '^matplotlib' requirements.txt)
+
+plot-packages: python-packages
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	    $(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore $$(grep '^matplotlib' requirements.txt)
 
 netlists: $(NETLISTS)
 
@@ -72,7 +81,7 @@ $(FLOW_DRC) $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.gds &: rtl/sucre_s
 
 # Datasheet curves from the tt run folders of a whole sign-off run and the model's RX sweep,
 # outside all.
-plots:
+plots: plot-packages
 	$(PYTHON) tools/plots.py --runs build/signoff/sucre/spec --ron build/model/ron.csv --out doc
 
 # The committed picture of the routed sequencer, outside all.
@@ -92,7 +101,7 @@ logic: build/rtl/sucre_seq_syn.v $(FLOW_RESULTS)/6_final.v
 	@vvp -n build/logic/routed.vvp > build/logic/routed.log; grep -h '^failures' build/logic/routed.log | sed 's/^/routed netlist run: /'
 	@$(PYTHON) tools/logic_failures.py build/logic/rtl.log build/logic/cells.log build/logic/routed.log
 
-test: model
+test: python-packages model
 	$(PYTHON) -m pytest -q tests
 
 system: all
@@ -109,11 +118,11 @@ crossings: all
 # Outside CI: records of the behavioural model, with the parameters of the model bench's tt run.
 MODEL_RUN ?= build/signoff/sucre.sim.model/spec/model/tt
 
-model-ron: model
-	$(PYTHON) tools/model_records.py ron $(MODEL_RUN)
+model-ron: python-packages model
+	$(PYTHON) model/model_records.py ron $(MODEL_RUN)
 
-model-spike: model build/netlist/sucre_rx.spice
-	$(PYTHON) tools/model_records.py spike $(MODEL_RUN)
+model-spike: python-packages model build/netlist/sucre_rx.spice
+	$(PYTHON) model/model_records.py spike $(MODEL_RUN)
 
 step-check: all
 	for limit in 1n 0.2n; do \
@@ -127,5 +136,5 @@ check: all
 	signoff run signoff/sucre.toml
 
 # The system bench saves only the IP's MOSFET terminals and its own probes.
-build/system_save.spice: benches/system.sp cells/sucre_core.spice $(NETLISTS) tools/measure.py
+build/system_save.spice: benches/system.sp cells/sucre_core.spice $(NETLISTS) tools/measure.py | python-packages
 	$(PYTHON) tools/measure.py saves benches/system.sp cells/sucre_core.spice $(NETLISTS) > $@

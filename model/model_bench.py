@@ -10,10 +10,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit, least_squares
 
-import measure
-from measure import MeasureError, vector
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import measure  # noqa: E402
+from measure import MeasureError, vector  # noqa: E402
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "sucre.osdi"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

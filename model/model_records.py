@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-import measure
 import model_bench
+import measure  # on the path that model_bench sets
 from measure import MeasureError, vector
 
 ROOT = model_bench.ROOT

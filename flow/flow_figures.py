@@ -1,4 +1,4 @@
-"""Figures of the sequencer's ORFS run: python3 tools/flow_figures.py [build/flow]."""
+"""Figures of the sequencer's ORFS run: python3 flow/flow_figures.py [build/flow]."""
 
 import argparse
 import json
@@ -11,7 +11,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNER_TCL = ROOT / "tools" / "flow_corner.tcl"
+CORNER_TCL = ROOT / "flow" / "flow_corner.tcl"
 DESIGN = "sucre_seq"
 PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
@@ -86,7 +86,7 @@ def flow_corners(log):
 
 
 def corner_figures(output):
-    """The three figures that tools/flow_corner.tcl prints, each exactly once."""
+    """The three figures that flow/flow_corner.tcl prints, each exactly once."""
     figures = {}
     for name in ("setup_slack_ns", "hold_slack_ns", "antenna_nets"):
         found = re.findall(rf"(?m)^{name} = (\S+)\s*$", output)

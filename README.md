@@ -106,6 +106,14 @@ to keep it this low (see the design failures). A 2 mV spike would need about 0.6
 
 ## Use
 
+The build needs the SKY130 kit under PDK_ROOT (/opt/pdk by default), the OpenROAD flow scripts
+under FLOW_HOME, and ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD,
+OpenVAF and `signoff` on the PATH. The Python packages that the project imports are listed in
+`requirements.txt`. `make system` and `make check` install numpy, scipy and pytest into the
+`python3` on the PATH when one of them is missing, and `make plots` adds matplotlib. Where the
+system's Python refuses pip, work in a virtual environment (`python3 -m venv .venv` and
+`. .venv/bin/activate`) and the same commands install into it.
+
 The main job, the whole switch with its sequencer at the typical corner:
 
     make system
@@ -124,7 +132,7 @@ Outside CI, `make crossings` runs the shortest benches at the crossings of the s
 temperature and passive ranges (see `doc/crossings.md`), and `make step-check` runs the system
 bench at ff_hot with step limits of 1 ns and 0.2 ns. `make model-ron` and `make model-spike` run
 the model over the whole receive range and against the edge time and the shunt's width (see
-`doc/model_records.md`). The plots need matplotlib, which CI does not install.
+`doc/model_records.md`). CI draws no plots, so it never installs matplotlib.
 
 ## Sign-off
 
@@ -160,10 +168,10 @@ extracted core. The first one also moves the model's fitted g0 to a tenth (see `
 | cells/ | xschem schematics and symbols of the leaf blocks, and the core netlist |
 | layout/ | Magic scripts of the leaf cells and of the core |
 | rtl/ | the sequencer and its self-checking testbench |
-| model/ | the Verilog-A behavioural model |
-| benches/ | ngspice decks of the sign-off benches |
-| flow/ | the sequencer's configuration, constraints and run script for the OpenROAD flow |
-| tools/ | measurements of the benches, the model bench and records, the netlister of the synthesised sequencer, the flow figures, the datasheet curves and layout pictures |
+| model/ | the Verilog-A behavioural model, its fitting bench (`model_bench.py`) and the script of its records outside CI (`model_records.py`) |
+| benches/ | ngspice decks of the sign-off benches, and under benches/model/ the decks of the model bench |
+| flow/ | the sequencer's configuration, constraints and run script for the OpenROAD flow, and the script that reads its figures (`flow_figures.py` with `flow_corner.tcl`) |
+| tools/ | measurements of the benches, the netlister of the synthesised sequencer, the datasheet curves and layout pictures |
 | tests/ | known-answer tests of the measurements, the planted faults (tests/faults/) |
 | crossings/ | the configuration of the crossings run, outside CI |
 | doc/ | the datasheet and its curves, the model's notes and records, design review findings, design failures, the crossings table |

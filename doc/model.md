@@ -69,7 +69,7 @@ instance name starts with N, and the parameters go on a `.model` card, as in
 
 ## Fitting
 
-`tools/model_bench.py` is the model bench (`model` in `signoff/sucre.toml`). At each corner it
+`model/model_bench.py` is the model bench (`model` in `signoff/sucre.toml`). At each corner it
 writes its decks from `benches/model/` into the run folder, with the corner's header and the
 extracted core, drives the controls through the kit buffers, and fits the parameters with numpy
 and scipy. Nothing is carried over from an earlier run. Every deck runs ngspice with one thread.
