@@ -5,11 +5,19 @@
 * level shifters, one per sequencer output
 * The series and shunt gates both rise slowly, so that whichever closes second at count 1
 * discharges the PMUT pin gently and CB kicks G only a few millivolts below ground.
-xls_shunt shunt_on shunt_fast shunt_fast_b shunt_gate vdd18 vdd5 vss sucre_ls
-xls_rx rx_on rx_fast rx_gate_b rx_gate vdd18 vdd5 vss sucre_ls
-xls_well well_rx well_gate well_gate_b well_slow vdd18 vdd5 vss sucre_ls
-xls_dis boot_dis dis dis_b dis_slow vdd18 vdd5 vss sucre_ls
-xls_chg boot_chg chg chg_b chg_slow vdd18 vdd5 vss sucre_ls
+xls_shunt shunt_on shunt_fast shunt_fast_b shunt_gate shunt_latch shunt_latch_b vdd18 vdd5 vss sucre_ls
+xls_rx rx_on rx_fast rx_gate_b rx_gate rx_latch rx_latch_b vdd18 vdd5 vss sucre_ls
+xls_well well_rx well_gate well_gate_b well_slow well_latch well_latch_b vdd18 vdd5 vss sucre_ls
+xls_dis boot_dis dis dis_b dis_slow dis_latch dis_latch_b vdd18 vdd5 vss sucre_ls
+xls_chg boot_chg chg chg_b chg_slow chg_latch chg_latch_b vdd18 vdd5 vss sucre_ls
+
+* power-up keepers, one per shifter, low node first
+* With vdd18 absent they settle each latch in its count 1 state: output high, except chg low.
+xkeep_shunt shunt_latch_b shunt_latch vss sucre_keep
+xkeep_rx rx_latch_b rx_latch vss sucre_keep
+xkeep_well well_latch_b well_latch vss sucre_keep
+xkeep_dis dis_latch_b dis_latch vss sucre_keep
+xkeep_chg chg_latch chg_latch_b vss sucre_keep
 
 * transmit halves
 xtx_p txp pmutp chg dis well_gate vdd5 vss sucre_tx

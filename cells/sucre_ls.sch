@@ -19,6 +19,12 @@ C {lab_pin.sym} -240 160 0 1 {name=l3 lab=out_b}
 C {opin.sym} -300 220 0 0 {name=p4 lab=out_slow}
 N -300 220 -240 220 {lab=out_slow}
 C {lab_pin.sym} -240 220 0 1 {name=l4 lab=out_slow}
+C {iopin.sym} -300 460 0 0 {name=p8 lab=latch}
+N -300 460 -240 460 {lab=latch}
+C {lab_pin.sym} -240 460 0 1 {name=l102 lab=latch}
+C {iopin.sym} -300 520 0 0 {name=p9 lab=latch_b}
+N -300 520 -240 520 {lab=latch_b}
+C {lab_pin.sym} -240 520 0 1 {name=l103 lab=latch_b}
 C {iopin.sym} -300 280 0 0 {name=p5 lab=vdd18}
 N -300 280 -240 280 {lab=vdd18}
 C {lab_pin.sym} -240 280 0 1 {name=l5 lab=vdd18}

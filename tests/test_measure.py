@@ -355,3 +355,115 @@ def test_a_vector_of_an_extracted_cell_is_found_by_its_schematic_name():
     assert list(measure.vector(vectors, "xdut.xtx_p.g")) == [1.0, 2.0]
     with pytest.raises(measure.MeasureError):
         measure.vector(vectors, "xdut.xtx_n.g")
+
+
+# level shifter edges
+
+def shifter_run(folder, delay_rise, delay_fall, rise, fall, pulses=((100e-9, 400e-9),)):
+    time = np.arange(0, 800e-9, 0.01e-9)
+    source = sum(ramp(time, up, 0.3e-9, 1.8) - ramp(time, down, 0.3e-9, 1.8) for up, down in pulses)
+    # out crosses half of 5 V delay after each input crossing, with linear 0-100 % ramps
+    up, down = pulses[0]
+    out = ramp(time, up + 0.15e-9 + delay_rise - rise / 1.6, rise / 0.8, 5.0) \
+        - ramp(time, down + 0.15e-9 + delay_fall - fall / 1.6, fall / 0.8, 5.0)
+    slow = ramp(time, up, 100e-9, 5.0) - ramp(time, down, 2e-9, 5.0)
+    write_table(folder / "shifter_edges.txt", {"time": time, "v(in)": source, "v(out)": out, "v(out_slow)": slow})
+
+
+def test_shifter_edges_of_a_known_pulse(tmp_path):
+    shifter_run(tmp_path, 2.5e-9, 1.25e-9, 0.9e-9, 0.6e-9)
+    figures = measure.shifter_edges(tmp_path, 5.0, 1.8)
+    assert figures["delay_rise_ns"] == pytest.approx(2.5, abs=0.02)
+    assert figures["delay_fall_ns"] == pytest.approx(1.25, abs=0.02)
+    assert figures["out_rise_ns"] == pytest.approx(0.9, abs=0.01)
+    assert figures["out_fall_ns"] == pytest.approx(0.6, abs=0.01)
+    assert figures["slow_rise_ns"] == pytest.approx(80.0, abs=0.05)
+    assert figures["slow_fall_ns"] == pytest.approx(1.6, abs=0.01)
+
+
+def test_shifter_edges_keep_each_edge_with_its_sense(tmp_path):
+    shifter_run(tmp_path, 1.25e-9, 2.5e-9, 0.6e-9, 0.9e-9)
+    figures = measure.shifter_edges(tmp_path, 5.0, 1.8)
+    assert figures["delay_rise_ns"] == pytest.approx(1.25, abs=0.02)
+    assert figures["delay_fall_ns"] == pytest.approx(2.5, abs=0.02)
+    assert figures["out_rise_ns"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_shifter_edges_with_two_input_pulses_fail(tmp_path):
+    shifter_run(tmp_path, 2.5e-9, 1.25e-9, 0.9e-9, 0.6e-9, pulses=((100e-9, 300e-9), (500e-9, 700e-9)))
+    with pytest.raises(measure.MeasureError):
+        measure.shifter_edges(tmp_path, 5.0, 1.8)
+
+
+def test_shifter_edges_with_an_output_that_never_falls_fail(tmp_path):
+    time = np.arange(0, 800e-9, 0.1e-9)
+    source = ramp(time, 100e-9, 0.3e-9, 1.8) - ramp(time, 400e-9, 0.3e-9, 1.8)
+    out = ramp(time, 102e-9, 1e-9, 5.0)
+    write_table(tmp_path / "shifter_edges.txt", {"time": time, "v(in)": source, "v(out)": out, "v(out_slow)": out})
+    with pytest.raises(measure.MeasureError):
+        measure.shifter_edges(tmp_path, 5.0, 1.8)
+
+
+def test_shifter_edges_without_their_table_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.shifter_edges(tmp_path, 5.0, 1.8)
+    assert measure.main(["shifter_edges", str(tmp_path), "--vdd5", "5"]) == 1
+
+
+# power-up state and current
+
+def power_up_run(folder, finals, drawn5=2e-9, drawn18=1e-9, end=20e-6):
+    """vdd5 ramps over the first 10 us; each node moves to its final value with it."""
+    time = np.arange(0, end, 10e-9)
+    supply = ramp(time, 0.0, 10e-6, 5.0)
+    columns = {"time": time, "v(vdd5)": supply}
+    for name, value in finals.items():
+        columns[f"v({name})"] = supply * value / 5.0
+    # a large inrush during the ramp must stay out of the figure
+    columns["i(vdd5)"] = -np.where(time < 10e-6, 1e-3, drawn5)
+    columns["i(vdd18)"] = -drawn18 * np.ones_like(time)
+    write_table(folder / "power_up.txt", columns)
+
+
+@pytest.mark.parametrize("first, second", [((0.002, 4.9), (0.01, 5.0)), ((0.01, 5.0), (0.002, 4.9))])
+def test_power_up_takes_the_worst_node_in_either_order(tmp_path, first, second):
+    power_up_run(tmp_path, {"low_a": first[0], "high_a": first[1], "low_b": second[0], "high_b": second[1]})
+    figures = measure.power_up(tmp_path, 5.0)
+    assert figures["low_v"] == pytest.approx(0.01)
+    assert figures["high_drop_v"] == pytest.approx(0.1)
+    assert figures["current_ua"] == pytest.approx(0.003, rel=1e-6)
+
+
+def test_power_up_in_the_wrong_state_shows(tmp_path):
+    power_up_run(tmp_path, {"low_a": 5.0, "high_a": 0.0})
+    figures = measure.power_up(tmp_path, 5.0)
+    assert figures["low_v"] == pytest.approx(5.0)
+    assert figures["high_drop_v"] == pytest.approx(5.0)
+
+
+def test_power_up_current_is_drawn_from_both_supplies(tmp_path):
+    power_up_run(tmp_path, {"low_a": 0.0, "high_a": 5.0}, drawn5=3e-9, drawn18=-1e-9)
+    assert measure.power_up(tmp_path, 5.0)["current_ua"] == pytest.approx(0.002, rel=1e-6)
+
+
+def test_power_up_without_a_partner_fails(tmp_path):
+    power_up_run(tmp_path, {"low_a": 0.0, "high_b": 5.0})
+    with pytest.raises(measure.MeasureError):
+        measure.power_up(tmp_path, 5.0)
+
+
+def test_power_up_without_a_node_or_a_current_fails(tmp_path):
+    power_up_run(tmp_path, {"other": 0.0})
+    with pytest.raises(measure.MeasureError):
+        measure.power_up(tmp_path, 5.0)
+    time = np.arange(0, 20e-6, 10e-9)
+    write_table(tmp_path / "power_up.txt", {"time": time, "v(low_a)": 0 * time, "v(high_a)": 5 + 0 * time,
+                                            "i(vdd5)": 0 * time})
+    with pytest.raises(measure.MeasureError):
+        measure.power_up(tmp_path, 5.0)
+
+
+def test_power_up_shorter_than_its_window_fails(tmp_path):
+    power_up_run(tmp_path, {"low_a": 0.0, "high_a": 5.0}, end=0.5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.power_up(tmp_path, 5.0)

@@ -388,6 +388,48 @@ def idle(folder, vdd18):
                                   for side in "pn") * 1e6}
 
 
+def shifter_edges(folder, vdd5, vdd18):
+    """Delay from the input to out and the edges of out and out_slow, for one input pulse."""
+    data = read_table(Path(folder) / "shifter_edges.txt")
+    time = data["time"]
+    source = vector(data, "in")
+    spans = high_spans(time, source, 0.5 * vdd18)
+    if len(spans) != 1:
+        raise MeasureError(f"{len(spans)} input pulses, expected one")
+    up, down = spans[0]
+    out, slow = vector(data, "out"), vector(data, "out_slow")
+    figures = {
+        "delay_rise_ns": crossing(time, out, 0.5 * vdd5, up, True) - up,
+        "delay_fall_ns": crossing(time, out, 0.5 * vdd5, down, False) - down,
+        "out_rise_ns": rise_time(time, out, 0.0, vdd5, up),
+        "out_fall_ns": rise_time(time, vdd5 - out, 0.0, vdd5, down),
+        "slow_rise_ns": rise_time(time, slow, 0.0, vdd5, up),
+        "slow_fall_ns": rise_time(time, vdd5 - slow, 0.0, vdd5, down),
+    }
+    return {name: value * 1e9 for name, value in figures.items()}
+
+
+def power_up(folder, vdd5, window=1e-6):
+    """State and supply current at the end of a power-up run. Each node low_X must end at ground
+    and its partner high_X at vdd5; the figures are the worst node of each kind over the last
+    window, and the current is the mean drawn from both supplies over it."""
+    data = read_table(Path(folder) / "power_up.txt")
+    time = data["time"]
+    start = time[-1] - window
+    if start < time[0]:
+        raise MeasureError("the run is shorter than the window")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name)[len("low_"):] for name in data
+             if re.match(r"(v\()?low_", name)]
+    if not names:
+        raise MeasureError("no low_ node was saved")
+    lows = [window_max(time, vector(data, f"low_{name}"), start, time[-1]) for name in names]
+    highs = [window_min(time, vector(data, f"high_{name}"), start, time[-1]) for name in names]
+    inside = time >= start
+    drawn = -(vector(data, "i(vdd5)") + vector(data, "i(vdd18)"))
+    current = float(np.trapezoid(drawn[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    return {"low_v": worst(lows), "high_drop_v": vdd5 - worst(highs, min), "current_ua": current * 1e6}
+
+
 def sequencer_timing(time, vectors, vdd18):
     """Dead time between the bootstrap phases and the ring-down hold at count 1, as the switch saw them."""
     level = 0.5 * vdd18
@@ -437,7 +479,7 @@ def system_saves(texts):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one SUCRE bench run.")
-    parser.add_argument("bench", choices=["tx_edge", "spike", "system", "idle", "saves"])
+    parser.add_argument("bench", choices=["tx_edge", "spike", "system", "idle", "shifter_edges", "power_up", "saves"])
     parser.add_argument("paths", nargs="+", help="the run folder, or for saves the deck and its netlist files")
     parser.add_argument("--vdd5", type=float)
     parser.add_argument("--vdd18", type=float, default=1.8)
@@ -453,6 +495,8 @@ def main(argv=None):
             figures = system(folder, arguments.vdd5, arguments.vdd18)
         elif arguments.bench == "idle":
             figures = idle(folder, arguments.vdd18)
+        elif arguments.bench == "shifter_edges":
+            figures = shifter_edges(folder, arguments.vdd5, arguments.vdd18)
         else:
             figures = globals()[arguments.bench](folder, arguments.vdd5)
     except (MeasureError, OSError) as error:

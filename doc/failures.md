@@ -179,3 +179,32 @@ narrow fingers left the PMUT strips unconnected. A failed measurement is a crash
 
 **Fix.** The planted slip keeps the finger width and draws two fingers instead of ten, which
 the script's wiring follows. It passes DRC and LVS, and the on-voltage reaches 0.42 V at tt.
+
+## Level shifters float with vdd5 up and vdd18 absent
+
+**Seen.** One level shifter ramped to vdd5 with vdd18 at 0 V settled with latch mid-rail and
+latch_b at vdd5, both outputs high, and drew about 2 mA from vdd5 (2.36 V and 1.95 mA at tt in
+a block deck with a 10 us ramp). In the core this leaves chg and dis both high, so both TX
+switches conduct.
+
+**Cause.** Every pull-down of the latch passes through a cascode gated from vdd18, so nothing on
+the 5 V side pulls either node down, and the PMOS pair alone only decides which node floats.
+
+**Fix.** A keeper cell (sucre_keep) on each latch: two cross-coupled nfet_g5v0d10v5, a strong
+one on the node that must come up low and a weak one on the other. The core places it so that
+every output comes up in its count 1 state (chg low, the other four high).
+
+## Keeper that lost the race on a 1 us ramp
+
+**Seen.** The first keeper (1u/0.5u against 0.42u/2u) set the state on 10 us and 100 us ramps,
+but on a 1 us ramp the chg polarity came up inverted at tt. A 3u/0.5u strong device fixed the
+nominal run, yet 6 of 10 mismatch samples still came up inverted.
+
+**Cause.** On a fast ramp both latch nodes are lifted by coupling long before the PMOS pair
+conducts, and the decision is made at about 1.4 V of vdd5, with both nodes near 0.5 V and the
+keepers barely on. The strong device's gate sits on the node that must rise and holds it back,
+so widening it moved the decision the wrong way.
+
+**Fix.** The strong device stays small (1u/0.5u) and the weak one gets a long gate (0.42u/8u),
+whose 3.4 um2 of gate now holds back the node that must stay low. All samples come up right at
+every corner, on ramps down to 50 ns at tt, for about 0.4 ns more delay through the shifter.
