@@ -32,7 +32,9 @@ proc stack {x y from to {mirror 1}} {
 
 proc place {cell name x y {flip 0}} {
     box 0 0 0 0
-    if {$flip} {
+    if {$flip eq "h"} {
+        getcell $cell h child 0 0 parent [u $x] [u $y]
+    } elseif {$flip} {
         getcell $cell v child 0 0 parent [u $x] [u [expr {-$y}]]
     } else {
         getcell $cell child 0 0 parent [u $x] [u $y]
@@ -58,9 +60,12 @@ set tx_y 65.0
 set left -14.0
 set right 174.0
 
-# Level shifters, one row across the axis
-foreach name {xls_shunt xls_rx xls_well xls_dis xls_chg} index {0 1 2 3 4} {
-    place sucre_ls $name [expr {$index * $ls_pitch}] $ls_y
+# Level shifters, one row across the axis, each with its keeper in its free corner.
+# The keeper pulls down its left pad (latch_b), or latch when turned around for chg.
+set keep_x 29.6
+foreach name {shunt rx well dis chg} index {0 1 2 3 4} {
+    place sucre_ls xls_$name [expr {$index * $ls_pitch}] $ls_y
+    place sucre_keep xkeep_$name [expr {$index * $ls_pitch + $keep_x}] $ls_y [expr {$name eq "chg" ? "h" : 0}]
 }
 
 # P side, and the N side flipped

@@ -289,6 +289,23 @@ foreach {x0 side track} [list $stack_r left $track_reset $stack_l right $track_s
     via1 $xc [expr {$track + 0.15}]
 }
 
+# latch and latch_b out on met3 to two columns over the free corner, where the core places
+# the keeper (latch_b on the left column at keep_x - 3, latch on the right at keep_x + 3)
+set keep_x 29.6
+set column_bottom 12.4
+proc riser {x y} {
+    via1 $x $y
+    rect metal2 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+riser 12.025 17.0
+rect metal3 11.725 16.7 [expr {$keep_x + 3.3}] 17.3
+rect metal3 [expr {$keep_x + 2.7}] $column_bottom [expr {$keep_x + 3.3}] 17.3
+riser 16.075 15.8
+rect metal3 15.775 15.5 [expr {$keep_x - 2.7}] 16.1
+rect metal3 [expr {$keep_x - 3.3}] $column_bottom [expr {$keep_x - 2.7}] 16.1
+
 # Pin strips, full height
 foreach x [list $in_x $out_x $out_slow_x $out_b_x] {
     rect metal2 $x 0 [expr {$x + $pin_w}] $height
@@ -306,6 +323,14 @@ foreach {name x} [list in $in_x out $out_x out_b $out_b_x out_slow $out_slow_x] 
     label $name c metal2
     port make $index
     port class [expr {$name eq "in" ? "input" : "output"}]
+    port use signal
+    incr index
+}
+foreach {name x} [list latch [expr {$keep_x + 2.7}] latch_b [expr {$keep_x - 3.3}]] {
+    box values ${x}um ${column_bottom}um [expr {$x + 0.6}]um [expr {$column_bottom + 0.6}]um
+    label $name c metal3
+    port make $index
+    port class bidirectional
     port use signal
     incr index
 }
