@@ -84,8 +84,9 @@ The switch core (level shifters, TX halves, RX halves and sense cells, without t
 drawn by Magic scripts in `layout/`, one for each leaf cell and `sucre_core.tcl`, which places
 and wires them. `make layout` writes the GDS under `build/layout/`. The TX halves sit at the
 outer edges, each in its own deep n-well on vdd5, with a grounded substrate strip between them
-and the RX row. The five level shifters form one row across the middle, and the N side is the
-mirror image of the P side. The picture above is made from the GDS by `tools/layout_png.py`.
+and the RX row. The five level shifters form one row across the middle, each with its power-up
+keeper in its free corner, and the N side is the mirror image of the P side. The picture above
+is made from the GDS by `tools/layout_png.py`.
 
 We traded area for isolation. The core is about 188 um by 215 um (40355 um2, the
 `sucre_core.area_um2` figure of `signoff run signoff/sucre_core.toml`), and much of it is
@@ -166,5 +167,5 @@ extracted core. The first one also moves the model's fitted g0 to a tenth (see `
 | tools/ | measurements of the benches, the model bench and records, the netlister of the synthesised sequencer, the flow figures, the datasheet curves and layout pictures |
 | tests/ | known-answer tests of the measurements, the planted faults (tests/faults/) |
 | crossings/ | the configuration of the crossings run, outside CI |
-| doc/ | the datasheet and its curves, the model's notes and records, design review findings, design failures, the crossings table |
+| doc/ | the datasheet and its curves, the model's notes and records, the level shifter and its keeper, design review findings, design failures, the crossings table |
 | signoff/ | sign-off configurations, locked limits and the pending list |

@@ -207,4 +207,4 @@ so widening it moved the decision the wrong way.
 
 **Fix.** The strong device stays small (1u/0.5u) and the weak one gets a long gate (0.42u/8u),
 whose 3.4 um2 of gate now holds back the node that must stay low. All samples come up right at
-every corner, on ramps down to 50 ns at tt, for about 0.4 ns more delay through the shifter.
+every corner, on ramps down to 50 ns at tt, for at most 0.5 ns more delay through the shifter.
