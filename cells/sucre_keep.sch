@@ -6,8 +6,9 @@ S {}
 E {}
 T {Power-up keeper of a level shifter latch} -300 -300 0 0 0.5 0.5 {}
 T {With vdd18 absent nothing else pulls either latch node down. As vdd5 ramps, MKS wins on current in a slow ramp
-and the gate load on low wins on a fast one, so low ends at ground and high at vdd5.
-With vdd18 present the shifter's own pull-downs override both.} -300 -240 0 0 0.3 0.3 {}
+and MKC's gate load on low wins on a fast one, so low ends at ground and high at vdd5.
+With vdd18 present the shifter's own pull-downs override both.
+MKC is a device of its own because a long MKW drew its channel charge from high and kicked it below ground.} -300 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -300 40 0 0 {name=p1 lab=low}
 N -300 40 -240 40 {lab=low}
 C {lab_pin.sym} -240 40 0 1 {name=l1 lab=low}
@@ -39,10 +40,10 @@ N 120 60 160 60 {lab=vss}
 C {lab_pin.sym} 160 60 0 1 {name=l6 lab=vss}
 N 80 60 40 60 {lab=high}
 C {lab_pin.sym} 40 60 0 0 {name=l7 lab=high}
-T {1u/0.5u: 38 times MKW in W/L, small gate on high} 10 130 0 0 0.2 0.2 {}
+T {1u/0.5u: 9.5 times MKW in W/L, small gate on high} 10 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 60 0 0 {name=MKW
 W=0.42
-L=8
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -62,4 +63,27 @@ N 460 60 500 60 {lab=vss}
 C {lab_pin.sym} 500 60 0 1 {name=l10 lab=vss}
 N 420 60 380 60 {lab=low}
 C {lab_pin.sym} 380 60 0 0 {name=l11 lab=low}
-T {0.42u/8u: weak, its 3.4 um2 gate holds low back on fast ramps} 350 130 0 0 0.2 0.2 {}
+T {0.42u/2u: weak, small gate, so its channel barely kicks high} 350 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 60 0 0 {name=MKC
+W=0.42
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+N 800 30 800 0 {lab=vss}
+C {lab_pin.sym} 800 0 0 1 {name=l12 lab=vss}
+N 800 90 800 120 {lab=vss}
+C {lab_pin.sym} 800 120 0 1 {name=l13 lab=vss}
+N 800 60 840 60 {lab=vss}
+C {lab_pin.sym} 840 60 0 1 {name=l14 lab=vss}
+N 760 60 720 60 {lab=low}
+C {lab_pin.sym} 720 60 0 0 {name=l15 lab=low}
+T {0.42u/8u: 3.4 um2 of gate on low, charged from vss, not from high} 690 130 0 0 0.2 0.2 {}

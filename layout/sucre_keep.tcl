@@ -8,11 +8,13 @@ set cell sucre_keep
 set pad_x  3.0
 set pad_y  13.0
 
-# Device corners: MKS as generated, MKW turned so that its 8 um gate runs up the cell
+# Device corners. MKS is as generated; MKW and MKC are turned so that their gates run up the cell.
 set mks_x  -1.8
 set mks_y  10.0
-set mkw_x  0.8
-set mkw_y  9.3
+set mkw_x  -2.3
+set mkw_y  12.2
+set mkc_x  0.8
+set mkc_y  9.3
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -53,14 +55,18 @@ snap internal
 # Its diffusion's lower left corner sits 0.13 um above the generator's origin.
 nfet MKS $mks_x [expr {$mks_y - 0.13}] 1 0.5
 
-# MKW, turned by 90 degrees: source at the bottom, drain at the top, gate contact strip on the right
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 MKW w 0.42 l 8 nf 1 topc 1 botc 0 \
-    guard 0 viagate 0 viasrc 100 viadrn 100 full_metal 1
-select cell MKW
-rotate 90
-move to ${mkw_x}um ${mkw_y}um
-select clear
+# MKW and MKC, turned by 90 degrees: a contact at each end, the gate contact strip on the right
+proc turned {name x y l} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 $name w 0.42 l $l nf 1 topc 1 botc 0 \
+        guard 0 viagate 0 viasrc 100 viadrn 100 full_metal 1
+    select cell $name
+    rotate 90
+    move to ${x}um ${y}um
+    select clear
+}
+turned MKW $mkw_x $mkw_y 2
+turned MKC $mkc_x $mkc_y 8
 
 # Substrate tap under the shifter's vss rail
 set tap_x1 -3.9
@@ -71,27 +77,38 @@ rect mvpsc [expr {$tap_x1 + 0.12}] 8.34 [expr {$tap_x2 - 0.12}] 8.51
 rect viali [expr {$tap_x1 + 0.2}] 8.34 [expr {$tap_x2 - 0.2}] 8.51
 rect metal1 $tap_x1 7.9 $tap_x2 8.7
 
-# vss: both sources down to the rail
+# vss: MKS's source and MKC's lower end straight down to the rail, MKC's upper end down the
+# right edge, MKW's upper end down the left edge
+set mkc_top [expr {$mkc_y + 8.435}]
+set mkw_top [expr {$mkw_y + 2.435}]
 rect metal1 [expr {$mks_x + 0.03}] 8.5 [expr {$mks_x + 0.26}] [expr {$mks_y + 0.5}]
-rect metal1 [expr {$mkw_x + 0.13}] 8.5 [expr {$mkw_x + 0.55}] [expr {$mkw_y + 0.2}]
+rect metal1 [expr {$mkc_x + 0.13}] 8.5 [expr {$mkc_x + 0.55}] [expr {$mkc_y + 0.2}]
+rect metal1 [expr {$mkc_x + 0.13}] [expr {$mkc_top - 0.15}] $tap_x2 [expr {$mkc_top + 0.15}]
+rect metal1 [expr {$tap_x2 - 0.3}] 8.5 $tap_x2 [expr {$mkc_top + 0.15}]
+rect metal1 $tap_x1 [expr {$mkw_top - 0.15}] [expr {$mkw_x + 0.55}] [expr {$mkw_top + 0.15}]
+rect metal1 $tap_x1 8.5 [expr {$tap_x1 + 0.3}] [expr {$mkw_top + 0.15}]
 
-# low: MKS drain, across on li to MKW's gate strip, and on met2 to its pad
+# low: MKS drain, across on li to MKC's gate strip, on met2 to its pad, and on met1 from the
+# pad to MKW's gate strip
 set low_y 10.6
 set drain_x [expr {$mks_x + 0.935}]
-rect locali [expr {$drain_x - 0.085}] [expr {$low_y - 0.15}] [expr {$mkw_x + 0.91}] [expr {$low_y + 0.15}]
+rect locali [expr {$drain_x - 0.085}] [expr {$low_y - 0.15}] [expr {$mkc_x + 0.91}] [expr {$low_y + 0.15}]
 via1 $drain_x $low_y
 rect metal2 [expr {-$pad_x - 0.21}] [expr {$low_y - 0.16}] [expr {$drain_x + 0.16}] [expr {$low_y + 0.16}]
 rect metal2 [expr {-$pad_x - 0.21}] [expr {$low_y - 0.16}] [expr {-$pad_x + 0.21}] $pad_y
 pad [expr {-$pad_x}] $pad_y
+set gate_y 13.5
+mcon [expr {$mkw_x + 0.825}] $gate_y
+rect metal1 [expr {-$pad_x - 0.16}] $pad_y [expr {-$pad_x + 0.16}] [expr {$gate_y + 0.15}]
+rect metal1 [expr {-$pad_x - 0.16}] [expr {$gate_y - 0.15}] [expr {$mkw_x + 0.94}] [expr {$gate_y + 0.15}]
 
-# high: MKS gate up on met1 to MKW's drain and on to its pad
+# high: MKS gate on li to MKW's lower end, then on met1 across to its pad
 set gate_x [expr {$mks_x + 0.54}]
-set top_y [expr {$mkw_y + 8.435}]
-rect locali [expr {$gate_x - 0.085}] [expr {$mks_y + 1.2}] [expr {$gate_x + 0.085}] 11.85
-mcon $gate_x 11.7
-rect metal1 [expr {$gate_x - 0.115}] 11.55 [expr {$gate_x + 0.115}] [expr {$top_y + 0.15}]
-rect metal1 [expr {$gate_x - 0.115}] [expr {$top_y - 0.15}] [expr {$pad_x + 0.16}] [expr {$top_y + 0.15}]
-rect metal1 [expr {$pad_x - 0.16}] $pad_y [expr {$pad_x + 0.16}] [expr {$top_y + 0.15}]
+set bottom_y [expr {$mkw_y + 0.145}]
+rect locali [expr {$mkw_x + 0.3}] [expr {$mks_y + 1.19}] [expr {$gate_x + 0.25}] [expr {$mks_y + 1.36}]
+rect locali [expr {$mkw_x + 0.3}] [expr {$mks_y + 1.19}] [expr {$mkw_x + 0.47}] [expr {$bottom_y + 0.085}]
+rect metal1 [expr {$mkw_x + 0.13}] [expr {$bottom_y - 0.15}] [expr {$pad_x + 0.16}] [expr {$bottom_y + 0.15}]
+rect metal1 [expr {$pad_x - 0.16}] [expr {$bottom_y - 0.15}] [expr {$pad_x + 0.16}] $pad_y
 pad $pad_x $pad_y
 
 select top cell

@@ -208,3 +208,19 @@ so widening it moved the decision the wrong way.
 **Fix.** The strong device stays small (1u/0.5u) and the weak one gets a long gate (0.42u/8u),
 whose 3.4 um2 of gate now holds back the node that must stay low. All samples come up right at
 every corner, on ramps down to 50 ns at tt, for at most 0.5 ns more delay through the shifter.
+
+## Long keeper gate kicked the latch below ground
+
+**Seen.** The system bench at ff_hot on the extracted core
+(`signoff sim signoff/sucre.toml system --corner ff_hot --samples 0`) gave 5.604 V of oxide
+voltage, gate to source of the well shifter's MPL. Every latch node on a keeper's high port dipped
+to -0.10 V when it fell, against 32 mV below ground without the keeper in the block deck.
+
+**Cause.** MKW's 0.42u/8u gate sits on low, which rises as high falls. As MKW turns on, it draws
+its channel charge (about 10 fF worth) from its drain, high, while the released pull-down holds
+that node only weakly.
+
+**Fix.** MKW went back to 0.42u/2u, and the gate load that wins the fast ramps moved to a device
+of its own, MKC (0.42u/8u), with its gate on low and its drain and source on vss, so its channel
+charge comes from vss. The dip is 50 mV in the block deck at ff_hot, and the power-up state holds
+in every sample as before.

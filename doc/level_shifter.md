@@ -11,11 +11,13 @@ the rails.
 ## Power-up keeper
 
 With vdd18 absent both cascodes are off and nothing on the 5 V side pulls either latch node down.
-The keeper cell (`cells/sucre_keep.sch`) gives each latch a defined state then. It contains two
-cross-coupled nfet_g5v0d10v5: MKS (1u/0.5u) pulls its low port down with its gate on high, and
-MKW (0.42u/8u) pulls high down with its gate on low. MKS has 38 times the W/L of MKW, which decides
-a slow ramp. On a fast ramp both nodes are lifted by coupling before the PMOS pair conducts, and
-there MKW's 3.4 um2 gate holds the low node back while MKS's small gate barely loads the high one.
+The keeper cell (`cells/sucre_keep.sch`) gives each latch a defined state then. MKS (1u/0.5u)
+pulls its low port down with its gate on high, and MKW (0.42u/2u) pulls high down with its gate on
+low. MKS has 9.5 times the W/L of MKW, which decides a slow ramp. On a fast ramp both nodes are
+lifted by coupling before the PMOS pair conducts, and there MKC, 3.4 um2 of gate on low with its
+drain and source on vss, holds the low node back. MKC is kept apart from MKW because a long MKW
+draws its channel charge from high as low rises and kicks high below ground (see the design
+failures).
 
 The core places one keeper on each shifter's latch nodes, so that every output comes up in its
 count 1 state:
@@ -44,13 +46,13 @@ state.
 | Case | Corner | Ramps | Worst low node | Worst drop of the high node | Current, two shifters |
 |---|---|---|---|---|---|
 | vdd18 at 0 V | tt | 1, 10, 100 us | 12 nV | 0.4 uV | 0.23 nA |
-| vdd18 at 0 V | ss_cold | 1, 10, 100 us | 20 nV | 0.3 uV | 0.08 nA |
-| vdd18 at 0 V | ff_hot | 1, 10, 100 us | 18 nV | 3.5 uV | 7.4 nA |
-| vdd18 first | tt | 10 us | 4 nV | 0.5 uV | 0.71 nA |
+| vdd18 at 0 V | ss_cold | 1, 10, 100 us | 11 nV | 0.3 uV | 0.08 nA |
+| vdd18 at 0 V | ff_hot | 1, 10, 100 us | 24 nV | 3.3 uV | 7.4 nA |
+| vdd18 first | tt | 10 us | 4 nV | 0.4 uV | 0.70 nA |
 | vdd18 first | ss_cold | 10 us | 4 nV | 0.3 uV | 0.10 nA |
-| vdd18 first | ff_hot | 10 us | 6 nV | 9.8 uV | 80 nA |
+| vdd18 first | ff_hot | 10 us | 6 nV | 9.1 uV | 79 nA |
 
-The same keeper still came up right in all ten samples at tt with a 50 ns ramp. In receive, with
+The keeper still came up right in all ten samples at tt with a 200 ns ramp. In receive, with
 the shunt shifter held against its keeper, the two shifters draw 0.27 nA at tt (0.25 nA without
 keepers), from both supplies, over the last microsecond of a 40 us transient.
 
@@ -63,16 +65,17 @@ out, with 1 pF on out and out_b and 2 pF on out_slow. ss_cold_18low_5high is ss,
 |---|---|---|---|---|---|---|---|
 | tt | without keeper | 2.51 | 1.34 | 0.86 | 0.91 | 209.6 | 1.69 |
 | tt | output high at power-up | 2.60 | 1.37 | 0.87 | 0.91 | 209.6 | 1.69 |
-| tt | output low at power-up | 2.93 | 1.47 | 0.89 | 0.91 | 209.6 | 1.69 |
+| tt | output low at power-up | 3.02 | 1.50 | 0.89 | 0.90 | 209.6 | 1.69 |
 | ss_cold | without keeper | 2.50 | 1.64 | 0.91 | 0.92 | 239.8 | 1.76 |
-| ss_cold | output high at power-up | 2.74 | 1.68 | 0.91 | 0.93 | 239.8 | 1.77 |
-| ss_cold | output low at power-up | 3.00 | 1.84 | 0.93 | 0.92 | 239.8 | 1.76 |
+| ss_cold | output high at power-up | 2.73 | 1.68 | 0.91 | 0.93 | 239.8 | 1.77 |
+| ss_cold | output low at power-up | 3.10 | 1.88 | 0.93 | 0.93 | 239.8 | 1.77 |
 | ff_hot | without keeper | 2.58 | 1.24 | 0.88 | 0.95 | 198.9 | 1.77 |
 | ff_hot | output high at power-up | 2.67 | 1.26 | 0.88 | 0.96 | 198.9 | 1.77 |
-| ff_hot | output low at power-up | 2.97 | 1.34 | 0.91 | 0.96 | 198.9 | 1.77 |
+| ff_hot | output low at power-up | 3.06 | 1.37 | 0.92 | 0.96 | 198.9 | 1.77 |
 | ss_cold_18low_5high | without keeper | 2.17 | 1.58 | 0.81 | 0.86 | 202.3 | 1.59 |
-| ss_cold_18low_5high | output high at power-up | 2.58 | 1.63 | 0.81 | 0.86 | 202.3 | 1.60 |
-| ss_cold_18low_5high | output low at power-up | 2.65 | 1.83 | 0.83 | 0.86 | 202.3 | 1.60 |
+| ss_cold_18low_5high | output high at power-up | 2.54 | 1.63 | 0.81 | 0.86 | 202.3 | 1.60 |
+| ss_cold_18low_5high | output low at power-up | 2.74 | 1.88 | 0.83 | 0.87 | 202.3 | 1.60 |
 
-The worst added delay is 0.50 ns (rising, output low at power-up, ss_cold), against a dwell of 80 ns
-between the sequencer's steps.
+The worst added delay is 0.61 ns (rising, output low at power-up, ss_cold), against a dwell of 80 ns
+between the sequencer's steps. The lowest dip of a latch node below ground at ff_hot goes from
+32 mV without the keeper to 50 mV with it.
