@@ -56,6 +56,10 @@ The keeper still came up right in all ten samples at tt with a 200 ns ramp. In r
 the shunt shifter held against its keeper, the two shifters draw 0.27 nA at tt (0.25 nA without
 keepers), from both supplies, over the last microsecond of a 40 us transient.
 
+On the extracted core, with every input at 0 V, vdd18 at 0 V and vdd5 ramped in 1, 10 and
+100 us, all five shifters and both G nodes came up in count 1 at each corner (no mismatch
+samples). The core then draws 0.7 nA at tt and 21 nA at ff_hot from both supplies.
+
 The keeper adds load to the latch nodes and so some delay, while the output edges stay as they
 were. The table gives the delay from the input's half level to out's, and the 10 to 90 % edges of
 out, with 1 pF on out and out_b and 2 pF on out_slow. ss_cold_18low_5high is ss, 0 C, 1.62 V and
