@@ -1,10 +1,9 @@
-# SUCRE level shifter keeper, drawn to sit in the free corner of a level shifter.
-# x = 0 is the axis between the two port pads, so a copy flipped left to right swaps low and high;
-# y is the level shifter's own, whose vss rail the tap and sources land on.
+# SUCRE level shifter keeper, in the level shifter's own y, placed in its free corner by the core
 
 set cell sucre_keep
 
-# Port pads on met3, at the shifter's latch columns
+# Port pads on met3, on the shifter's latch columns. They sit at -pad_x (low) and +pad_x (high),
+# so a copy flipped left to right swaps them.
 set pad_x  3.0
 set pad_y  13.0
 
