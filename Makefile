@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check clean model-ron model-spike plots
 
-all: netlists layout rtl synth flow model build/system_save.spice
+all: netlists layout rtl synth flow model build/system_save.spice build/powerup_save.spice
 
 netlists: $(NETLISTS)
 
@@ -129,3 +129,7 @@ check: all
 # The system bench saves only the IP's MOSFET terminals and its own probes.
 build/system_save.spice: benches/system.sp cells/sucre_core.spice $(NETLISTS) tools/measure.py
 	$(PYTHON) tools/measure.py saves benches/system.sp cells/sucre_core.spice $(NETLISTS) > $@
+
+# The power-up bench saves the same terminals, the supplies and the vdd5 current.
+build/powerup_save.spice: benches/powerup.sp cells/sucre_core.spice $(NETLISTS) tools/measure.py
+	$(PYTHON) tools/measure.py saves --probes powerup benches/powerup.sp cells/sucre_core.spice $(NETLISTS) > $@

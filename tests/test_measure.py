@@ -355,3 +355,151 @@ def test_a_vector_of_an_extracted_cell_is_found_by_its_schematic_name():
     assert list(measure.vector(vectors, "xdut.xtx_p.g")) == [1.0, 2.0]
     with pytest.raises(measure.MeasureError):
         measure.vector(vectors, "xdut.xtx_n.g")
+
+
+# power-up in both supply orders
+
+def window_mean_case():
+    time = np.concatenate((np.linspace(0, 1, 11), np.linspace(1.1, 3, 4)))
+    return time, 2.0 * time
+
+
+def test_window_mean_of_a_ramp_is_its_middle_on_uneven_steps():
+    time, values = window_mean_case()
+    assert measure.window_mean(time, values, 0.25, 2.5) == pytest.approx(2.75, rel=1e-9)
+
+
+def test_window_mean_outside_the_run_fails():
+    time, values = window_mean_case()
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, values, 1.0, 4.0)
+
+
+def powerup_vectors(order, current=1.5e-6, g_p=0.2, g_n=0.3, state=None, vdd5=5.0, vdd18=1.8):
+    """One supply order: the first supply ramps over 0 to 10 us and the second over 15 to 25 us,
+    and the run ends at 27 us. The vdd5 current settles to current with vdd18 absent, and the
+    count 1 nodes sit at their rails (or at the levels given in state) from 25 us."""
+    time = np.arange(0, 27e-6, 10e-9)
+    first, second = ramp(time, 0, 10e-6, 1.0), ramp(time, 15e-6, 10e-6, 1.0)
+    supply5, supply18 = (first, second) if order == "vdd5" else (second, first)
+    absent = supply18 < 0.01
+    # a charging spike as vdd5 arrives, then the settled current
+    drawn = np.where(absent, current + 1e-3 * np.exp(-np.clip(time - 10e-6, 0, None) / 0.3e-6) * (time > 9e-6), 0.0)
+    levels = {"xdut.shunt_gate": vdd5, "xdut.rx_gate": vdd5, "xdut.well_gate": vdd5,
+              "xdut.xtx_p_g": 0.0, "xdut.xtx_n_g": 0.0} | (state or {})
+    vectors = {"time": time, "vdd5": vdd5 * supply5, "vdd18": vdd18 * supply18, "rst_n": 0 * time,
+               "i(vdd5)": -drawn, "xdut.chg": np.where(absent, 4.6 * supply5, 0.0)}
+    for node in measure.POWERUP_PINS:
+        vectors[node.replace("xtx_p.", "xtx_p_").replace("xtx_n.", "xtx_n_")] = 0 * time
+    for node, level in levels.items():
+        vectors[node] = np.where(time >= 25e-6, level, 0.0)
+    # G while vdd18 is absent, and a larger bump after it arrives that must not count
+    vectors["xdut.xtx_p_g"] = vectors["xdut.xtx_p_g"] + np.where(absent, g_p * supply5, 0.0) + 1.0 * (time > 20e-6) * (time < 21e-6)
+    vectors["xdut.xtx_n_g"] = vectors["xdut.xtx_n_g"] + np.where(absent, g_n * supply5, 0.0)
+    return vectors
+
+
+@pytest.mark.parametrize("g_p, g_n", [(0.2, 0.45), (0.45, 0.2)])
+def test_powerup_absent_current_gate_and_charge(g_p, g_n):
+    figures = measure.powerup_absent(powerup_vectors("vdd5", 1.5e-6, g_p, g_n), 5.0, 1.8)
+    assert figures["i5_absent_ua"] == pytest.approx(1.5, rel=1e-2)
+    assert figures["g_absent_v"] == pytest.approx(0.45, rel=1e-6)
+    assert figures["chg_absent_v"] == pytest.approx(4.6, rel=1e-6)
+
+
+def test_powerup_absent_wrong_order_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.powerup_absent(powerup_vectors("vdd18"), 5.0, 1.8)
+
+
+def test_powerup_absent_without_the_current_fails():
+    vectors = powerup_vectors("vdd5")
+    del vectors["i(vdd5)"]
+    with pytest.raises(measure.MeasureError):
+        measure.powerup_absent(vectors, 5.0, 1.8)
+
+
+def test_powerup_state_at_count_1_has_no_fault():
+    levels, faults = measure.powerup_state(powerup_vectors("vdd18"), 5.0, 1.8)
+    assert faults == 0
+    assert levels == {"shunt_gate": 5.0, "series_gate": 5.0, "well_gate": 5.0, "g_p": 0.0, "g_n": 0.0}
+
+
+def test_powerup_state_counts_each_node_off_its_rail():
+    state = {"xdut.shunt_gate": 0.0, "xdut.rx_gate": 4.4, "xdut.xtx_n_g": 4.5}
+    levels, faults = measure.powerup_state(powerup_vectors("vdd5", state=state), 5.0, 1.8)
+    assert faults == 3
+    assert (levels["shunt_gate"], levels["series_gate"], levels["g_n"]) == (0.0, 4.4, 4.5)
+
+
+def test_powerup_state_takes_the_worst_point_of_the_window():
+    vectors = powerup_vectors("vdd5")
+    vectors["xdut.well_gate"] = vectors["xdut.well_gate"] - 3.0 * (np.abs(vectors["time"] - 26.8e-6) < 15e-9)
+    levels, faults = measure.powerup_state(vectors, 5.0, 1.8)
+    assert (levels["well_gate"], faults) == (pytest.approx(2.0), 1)
+
+
+def test_powerup_state_with_reset_released_fails():
+    vectors = powerup_vectors("vdd5")
+    vectors["rst_n"] = 1.8 * (vectors["time"] > 26e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.powerup_state(vectors, 5.0, 1.8)
+
+
+def test_powerup_state_with_a_supply_still_ramping_fails():
+    vectors = powerup_vectors("vdd5")
+    vectors["vdd18"] = 0.9 + 0 * vectors["time"]
+    with pytest.raises(measure.MeasureError):
+        measure.powerup_state(vectors, 5.0, 1.8)
+
+
+def write_powerup(folder, stressed):
+    """Both runs of the bench, around a core of one MOSFET from vdd5 to ground whose gate dips
+    to -0.4 V in the stressed order."""
+    (folder / "cells.spice").write_text(".subckt core vdd5 vss\nXM1 vdd5 g vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1\n.ends core\n")
+    (folder / "run.sp").write_text("* bench\nxdut vdd5 vss core\n")
+    for order in ("vdd5", "vdd18"):
+        vectors = powerup_vectors(order, state={"xdut.xtx_p_g": 0.05} if order == "vdd18" else None)
+        vectors["xdut.g"] = -0.4 * (np.abs(vectors["time"] - 26e-6) < 0.1e-6) * (order == stressed)
+        vectors["pmutn"] = -0.2 * (np.abs(vectors["time"] - 18e-6) < 0.1e-6) * (order == "vdd5")
+        vectors["xdut.xtx_p_pw"] = -0.1 * (np.abs(vectors["time"] - 18e-6) < 0.1e-6) * (order == "vdd18")
+        vectors["vss"] = 0 * vectors["time"]
+        names = ["time"] + [name if name.startswith(("i(", "v(", "time")) else f"v({name})" for name in vectors if name != "time"]
+        write_raw(folder / f"powerup_{order}_first.raw", names, np.column_stack(list(vectors.values())))
+
+
+@pytest.mark.parametrize("stressed", ["vdd5", "vdd18"])
+def test_powerup_bench_in_both_orders(tmp_path, stressed):
+    write_powerup(tmp_path, stressed)
+    figures = measure.powerup(tmp_path, 5.0, 1.8)
+    assert figures["i5_absent_ua"] == pytest.approx(1.5, rel=1e-2)
+    assert figures["g_absent_v"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["state_faults"] == 0
+    assert figures["vdd18_first_g_p_v"] == pytest.approx(0.05)
+    assert figures["vdd5_first_g_p_v"] == 0.0
+    assert figures["pin_min_v"] == pytest.approx(-0.2)
+    assert figures["oxide_v"] == pytest.approx(5.4, rel=1e-6)
+    assert figures["oxide_devices"] == 1
+
+
+def test_powerup_bench_with_one_order_missing_fails(tmp_path):
+    write_powerup(tmp_path, "vdd5")
+    (tmp_path / "powerup_vdd18_first.raw").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.powerup(tmp_path, 5.0, 1.8)
+
+
+def test_powerup_bench_with_the_orders_swapped_fails(tmp_path):
+    write_powerup(tmp_path, "vdd5")
+    first, second = tmp_path / "powerup_vdd5_first.raw", tmp_path / "powerup_vdd18_first.raw"
+    swapped = first.read_bytes()
+    first.write_bytes(second.read_bytes())
+    second.write_bytes(swapped)
+    with pytest.raises(measure.MeasureError):
+        measure.powerup(tmp_path, 5.0, 1.8)
+
+
+def test_powerup_saves_hold_the_current_and_every_terminal():
+    cards = measure.saves([(CASES / "hierarchy.spice").read_text()], "powerup")
+    assert "i(vdd5)" in cards and "v(vdd5)" in cards and "v(xdut.xb.g)" in cards
+    assert "v(i(vdd5))" not in cards and "tx_req_level" not in cards

@@ -152,6 +152,16 @@ def window_min(time, values, start, end):
     return -window_max(time, -values, start, end)
 
 
+def window_mean(time, values, start, end):
+    """Time average between start and end, with the ends interpolated."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"{start:g} to {end:g} s is not inside the run")
+    inside = (time > start) & (time < end)
+    span = np.concatenate(([start], time[inside], [end]))
+    levels = np.interp(span, time, values)
+    return float(np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(span)) / (end - start))
+
+
 def at(time, values, moment):
     if not time[0] <= moment <= time[-1]:
         raise MeasureError(f"{moment:g} s is outside the run")
@@ -388,6 +398,85 @@ def idle(folder, vdd18):
                                   for side in "pn") * 1e6}
 
 
+# Count 1: shunt, series switch and well switch on, bootstrap discharged
+POWERUP_HIGH = {"shunt_gate": "xdut.shunt_gate", "series_gate": "xdut.rx_gate", "well_gate": "xdut.well_gate"}
+POWERUP_LOW = {"g_p": "xdut.xtx_p.g", "g_n": "xdut.xtx_n.g"}
+POWERUP_PINS = ["pmutp", "pmutn", "xdut.xtx_p.pw", "xdut.xtx_n.pw"]
+
+
+def supply_order(vectors, first, second, levels):
+    """(arrival of the first supply at 99 %, start of the second at 1 %); the second must start
+    after the first has arrived."""
+    time = vector(vectors, "time")
+    arrived = crossing(time, vector(vectors, first), 0.99 * levels[first], time[0], True)
+    started = crossing(time, vector(vectors, second), 0.01 * levels[second], time[0], True)
+    if started <= arrived:
+        raise MeasureError(f"{second} starts at {started * 1e6:.3g} us, before {first} arrives at {arrived * 1e6:.3g} us")
+    return arrived, started
+
+
+def powerup_absent(vectors, vdd5, vdd18, settle=1e-6):
+    """vdd5 first: its current over the last settle before vdd18 starts, and the highest G of
+    either side and highest chg from the start until then."""
+    time = vector(vectors, "time")
+    arrived, absent_end = supply_order(vectors, "vdd5", "vdd18", {"vdd5": vdd5, "vdd18": vdd18})
+    if absent_end - settle < arrived:
+        raise MeasureError(f"vdd18 starts {(absent_end - arrived) * 1e6:.3g} us after vdd5 arrives, "
+                           f"within the {settle * 1e6:g} us window")
+    current = -window_mean(time, vector(vectors, "i(vdd5)"), absent_end - settle, absent_end)
+    gate = worst(window_max(time, vector(vectors, node), time[0], absent_end) for node in POWERUP_LOW.values())
+    charge = window_max(time, vector(vectors, "xdut.chg"), time[0], absent_end)
+    return {"i5_absent_ua": worst([current * 1e6]), "g_absent_v": gate, "chg_absent_v": worst([charge])}
+
+
+def powerup_state(vectors, vdd5, vdd18, window=0.5e-6):
+    """Worst level of each count 1 node over the last window of a run that ends with both
+    supplies up and reset low, and how many of them are off their rail."""
+    time = vector(vectors, "time")
+    start = time[-1] - window
+    for name, level in (("vdd5", vdd5), ("vdd18", vdd18)):
+        if window_min(time, vector(vectors, name), start, time[-1]) < 0.99 * level:
+            raise MeasureError(f"{name} is not up at the end of the run")
+    if window_max(time, vector(vectors, "rst_n"), time[0], time[-1]) > 0.1 * vdd18:
+        raise MeasureError("rst_n rose during the run")
+    levels, faults = {}, 0
+    for name, node in POWERUP_HIGH.items():
+        levels[name] = worst([window_min(time, vector(vectors, node), start, time[-1])])
+        faults += levels[name] < 0.9 * vdd5
+    for name, node in POWERUP_LOW.items():
+        levels[name] = worst([window_max(time, vector(vectors, node), start, time[-1])])
+        faults += levels[name] > 0.1
+    return levels, int(faults)
+
+
+def powerup(folder, vdd5, vdd18):
+    folder = Path(folder)
+    levels = {"vdd5": vdd5, "vdd18": vdd18}
+    runs = {"vdd5": read_raw(folder / "powerup_vdd5_first.raw"), "vdd18": read_raw(folder / "powerup_vdd18_first.raw")}
+    supply_order(runs["vdd18"], "vdd18", "vdd5", levels)
+    figures = powerup_absent(runs["vdd5"], vdd5, vdd18)
+
+    faults = 0
+    for order, vectors in runs.items():
+        state, failed = powerup_state(vectors, vdd5, vdd18)
+        faults += failed
+        figures |= {f"{order}_first_{name}_v": level for name, level in state.items()}
+    figures["state_faults"] = faults
+
+    # lowest PMUT pin or well, for the substrate injection of the exit row
+    figures["pin_min_v"] = worst((window_min(vector(vectors, "time"), vector(vectors, node), 0.0, np.inf)
+                                  for vectors in runs.values() for node in POWERUP_PINS), min)
+
+    devices = mosfets((folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text(), "xdut")
+    stresses = {order: oxide(vectors, devices) for order, vectors in runs.items()}
+    order = max(stresses, key=lambda name: stresses[name][0])
+    volts, device, pair = stresses[order]
+    figures["oxide_v"] = volts
+    figures["oxide_devices"] = len(devices)
+    print(f"largest oxide voltage on {device} ({pair}), {order} first")
+    return figures
+
+
 def sequencer_timing(time, vectors, vdd18):
     """Dead time between the bootstrap phases and the ring-down hold at count 1, as the switch saw them."""
     level = 0.5 * vdd18
@@ -422,35 +511,40 @@ def _last_crossing(time, values, level, before, rising):
     return _interpolate(time, values, level, candidates[-1])
 
 
-SYSTEM_PROBES = ["pulse_p", "pulse_n", "txp", "txn", "pmutp", "pmutn", "rxp", "rxn", "tx_req_level", "tx_ready",
-                 "boot_dis", "boot_chg", "rx_on", "shunt_on", "rst_n"]
+PROBES = {
+    "system": ["pulse_p", "pulse_n", "txp", "txn", "pmutp", "pmutn", "rxp", "rxn", "tx_req_level", "tx_ready",
+               "boot_dis", "boot_chg", "rx_on", "shunt_on", "rst_n"],
+    "powerup": ["vdd5", "vdd18", "rst_n", "clk", "i(vdd5)"],
+}
 
 
-def system_saves(texts):
-    """.save cards for the system bench: its probes and every terminal of the IP's MOSFETs."""
+def saves(texts, bench="system"):
+    """.save cards for a bench: its probes and every terminal of the IP's MOSFETs."""
     devices = mosfets("\n".join(texts), "xdut")
-    nodes = list(dict.fromkeys(SYSTEM_PROBES + [node for device in devices for node in device[1:] if node not in ("0", "gnd")]))
+    nodes = list(dict.fromkeys(PROBES[bench] + [node for device in devices for node in device[1:] if node not in ("0", "gnd")]))
+    cards = [node if node.startswith("i(") else f"v({node})" for node in nodes]
     lines = ["* Generated by tools/measure.py saves; do not edit."]
-    lines += [".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
+    lines += [".save " + " ".join(cards[start:start + 8]) for start in range(0, len(cards), 8)]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one SUCRE bench run.")
-    parser.add_argument("bench", choices=["tx_edge", "spike", "system", "idle", "saves"])
+    parser.add_argument("bench", choices=["tx_edge", "spike", "system", "idle", "powerup", "saves"])
     parser.add_argument("paths", nargs="+", help="the run folder, or for saves the deck and its netlist files")
     parser.add_argument("--vdd5", type=float)
     parser.add_argument("--vdd18", type=float, default=1.8)
+    parser.add_argument("--probes", choices=sorted(PROBES), default="system", help="for saves, the bench whose probes are saved")
     arguments = parser.parse_args(argv)
     try:
         if arguments.bench == "saves":
-            sys.stdout.write(system_saves(Path(name).read_text() for name in arguments.paths))
+            sys.stdout.write(saves((Path(name).read_text() for name in arguments.paths), arguments.probes))
             return 0
         if arguments.vdd5 is None or len(arguments.paths) != 1:
             raise MeasureError("a bench takes one run folder and --vdd5")
         folder = arguments.paths[0]
-        if arguments.bench == "system":
-            figures = system(folder, arguments.vdd5, arguments.vdd18)
+        if arguments.bench in ("system", "powerup"):
+            figures = globals()[arguments.bench](folder, arguments.vdd5, arguments.vdd18)
         elif arguments.bench == "idle":
             figures = idle(folder, arguments.vdd18)
         else:
