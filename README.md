@@ -76,6 +76,11 @@ body-source voltage passes its model range by 0.1 V at a reset in transmit. The 
 failures tell how the first came about, and the pending list keeps the second. Runs at the
 crossings of the supply, temperature and passive ranges are in `doc/crossings.md`.
 
+Power-up from 0 V in either supply order is judged by four rows of the project's own on the
+power-up bench: the vdd5 current and the bootstrap gates while vdd18 is absent, the count 1
+state once vdd18 is up with rst_n low, and the oxide voltage over both orders. The datasheet
+gives them at each corner.
+
 ## Layout
 
 ![Layout of the switch core](doc/layout.png)

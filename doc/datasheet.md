@@ -93,6 +93,32 @@ Once the shunts open, the front end's bias must charge the PMUT electrode throug
 switch. With the 100 kΩ bias of the benches this takes 17 us to come within 1 mV of
 0.9 V (idle.rx_settle_us at tt).
 
+## Power-up
+
+Either supply may come up first, and rst_n must be low while vdd18 comes up. With vdd18 absent,
+a keeper cell on each level shifter's latch sets every 5 V command to its count 1 state once
+vdd5 passes about 1.0 V (ff_hot) to 1.4 V (ss_cold): shunts and series switches on, wells
+grounded, bootstrap discharged. When vdd18 arrives, the sequencer comes out of reset at count 1
+as well, so nothing moves. The power-up bench (`benches/powerup.sp`) starts every node at 0 V
+and runs both orders, each supply ramping in 10 us and the second starting 5 us after the first
+has arrived, with the sequencer as its kit cells on vdd18 and the clock stopped low. Each order
+ends 2 us after the second supply, with rst_n still low.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| powerup_vdd5_current | powerup.i5_absent_ua | at most 2.0 uA | 0.00052 uA | 0.00010 uA | 0.022 uA |
+| powerup_bootstrap_off | powerup.g_absent_v | at most 0.5 V | 0.119 V | 0.118 V | 0.102 V |
+| powerup_state | powerup.state_faults | 0 | 0 | 0 | 0 |
+| powerup_oxide | powerup.oxide_v | at most 5.6 V | 5.000 V | 4.500 V | 5.500 V |
+
+These rows are the project's own. Each figure is the worst of 3 mismatch samples on the
+extracted core (`signoff sim signoff/sucre.toml powerup --corner CORNER` on commit 0ec6d71). The
+current is the mean over the last microsecond before vdd18 starts, with vdd5 up first. The
+highest G is taken from the start until then, and its 0.1 V comes from the first volt of the
+vdd5 ramp, before the keepers have decided. The state faults count the shunt, series and well
+gates below 90 % of vdd5 and the G nodes above 0.1 V over the last 0.5 us of each order, ten
+checks in all.
+
 ## Board models
 
 Every figure assumes these loads, which the benches share (benches/board.spice).

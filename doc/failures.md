@@ -208,3 +208,37 @@ so widening it moved the decision the wrong way.
 **Fix.** The strong device stays small (1u/0.5u) and the weak one gets a long gate (0.42u/8u),
 whose 3.4 um2 of gate now holds back the node that must stay low. All samples come up right at
 every corner, on ramps down to 50 ns at tt, for about 0.4 ns more delay through the shifter.
+
+## vdd5 first on the core without keepers
+
+**Seen.** The power-up bench on the extracted core before the keepers
+(`signoff sim signoff/sucre.toml powerup --corner CORNER`) drew 7.0 mA from vdd5 with vdd18 absent
+at tt, 3.4 mA at ss_cold and 8.6 mA at ff_hot, and up to 9.4 mA over the mismatch samples. Every
+latch sat with one node near 2.4 V and the other at vdd5. chg and dis both came up high, and at
+tt and ff_hot the boot_b pair settled in the charge phase, with both G nodes at 4.5 V and 5.06 V,
+so both TX switches connected the pulser to the PMUT. The nominal run at ss_cold settled in the
+discharge phase instead, and the mismatch samples went either way (G from 0.6 V to 5.06 V). Once
+vdd18 arrived with rst_n low, every shifter took its count 1 state and G discharged, which kicked
+the PMUT pins and wells below ground through CB, as at the exit (PW at -0.48 V at tt). In one
+ff_hot sample that put 5.605 V from MR_N's gate to its source, over the 5.6 V row.
+
+**Cause.** The floating latches of the level shifter entry above. With chg and dis both high,
+the boot_b pair's own interlock settles by a race, so the phase it picks depends on the corner
+and the mismatch.
+
+**Fix.** The keeper cells. With them, the same bench draws 0.5 nA from vdd5 with vdd18 absent
+at tt (21 nA at ff_hot), G rises at most 0.12 V while the latches decide near 1 V of vdd5, and
+the arrival of vdd18 moves no pin more than 3 mV below ground.
+
+## Power-up bench at a 100 ns step limit
+
+**Seen.** With a 100 ns step limit the power-up bench at tt printed an oxide figure of 341 V.
+The reset node of the shunt shifter, between its release resistor and its pull-down, jumped to
+339 V while vdd18 ramped.
+
+**Cause.** The res_xhigh_po release resistors go wrong in ngspice at long steps, as they do in
+a false operating point.
+
+**Fix.** The bench keeps a 20 ns step limit and says why. Against a 5 ns limit, the figures move
+by less than 0.5 % (vdd5 current 6979 against 6960 uA, highest G 4.507 V in both, oxide 5.0613
+against 5.0617 V, tt, core without keepers), and a run costs about 1.5 CPU minutes instead of 6.
