@@ -463,7 +463,7 @@ def powerup(folder, vdd5, vdd18):
         figures |= {f"{order}_first_{name}_v": level for name, level in state.items()}
     figures["state_faults"] = faults
 
-    # lowest PMUT pin or well, for the substrate injection of the exit row
+    # lowest PMUT pin or well, against substrate injection from their n+ diffusions
     figures["pin_min_v"] = worst((window_min(vector(vectors, "time"), vector(vectors, node), 0.0, np.inf)
                                   for vectors in runs.values() for node in POWERUP_PINS), min)
 
