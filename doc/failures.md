@@ -239,6 +239,9 @@ The reset node of the shunt shifter, between its release resistor and its pull-d
 **Cause.** The res_xhigh_po release resistors go wrong in ngspice at long steps, as they do in
 a false operating point.
 
-**Fix.** The bench keeps a 20 ns step limit and says why. Against a 5 ns limit, the figures move
-by less than 0.5 % (vdd5 current 6979 against 6960 uA, highest G 4.507 V in both, oxide 5.0613
-against 5.0617 V, tt, core without keepers), and a run costs about 1.5 CPU minutes instead of 6.
+**Fix.** The bench keeps a 20 ns step limit and says why. Against a 5 ns limit the figures move
+by less than 0.5 %. At tt on the core without keepers, the vdd5 current was 6979 against 6960
+uA, the highest G 4.507 V in both and the oxide figure 5.0613 against 5.0617 V. At ff_hot on the
+core with keepers, the vdd5 current was 21.08 nA in both, the highest G 0.100 against 0.101 V
+and the oxide figure 5.5002 V in both. A run at 20 ns costs about 1.3 CPU minutes, against 4 at
+5 ns.
