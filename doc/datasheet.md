@@ -112,7 +112,7 @@ ends 2 us after the second supply, with rst_n still low.
 | powerup_oxide | powerup.oxide_v | at most 5.6 V | 5.000 V | 4.500 V | 5.500 V |
 
 These rows are the project's own. Each figure is the worst of 3 mismatch samples on the
-extracted core (`signoff sim signoff/sucre.toml powerup --corner CORNER` on commit 0ec6d71). The
+extracted core (`signoff sim signoff/sucre.toml powerup --corner CORNER` on commit c913736). The
 current is the mean over the last microsecond before vdd18 starts, with vdd5 up first. The
 highest G is taken from the start until then, and its 0.1 V comes from the first volt of the
 vdd5 ramp, before the keepers have decided. The state faults count the shunt, series and well
