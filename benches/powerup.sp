@@ -2,13 +2,17 @@
 .param vdd=1.8 vdd5=5
 
 * Supply orders. Each supply ramps in 10 us, and the second starts 5 us after the first has
-* arrived. order=5 brings vdd5 up first, order=18 brings vdd18 up first. Each run ends 2 us
-* after the second supply has arrived, with reset still low.
+* arrived. order=5 brings vdd5 up first, order=18 brings vdd18 up first. The vdd18 first run
+* ends 2 us after vdd5 has arrived, with reset still low. The vdd5 first run then switches
+* vdd18 off again, over the same 10 us, and ends 3 us after it is gone.
 .param order=5 ramp=10u hold=5u
-.param second_start={ramp + hold} second_end={2*ramp + hold} stop={2*ramp + hold + 2u}
+.param second_start={ramp + hold} second_end={2*ramp + hold}
 .param start5={order == 5 ? 0 : second_start} end5={order == 5 ? ramp : second_end}
 .param start18={order == 5 ? second_start : 0} end18={order == 5 ? second_end : ramp}
-vdd18 vdd18 0 pwl({start18} 0 {end18} {vdd})
+.param off_start={second_end + 2u} off_end={second_end + 2u + ramp}
+.param stop={order == 5 ? off_end + 3u : second_end + 2u}
+.param off_level={order == 5 ? 0 : vdd}
+vdd18 vdd18 0 pwl({start18} 0 {end18} {vdd} {off_start} {vdd} {off_end} {off_level})
 vdd5 vdd5 0 pwl({start5} 0 {end5} {vdd5})
 vss vss 0 0
 

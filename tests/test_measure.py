@@ -375,27 +375,39 @@ def test_window_mean_outside_the_run_fails():
         measure.window_mean(time, values, 1.0, 4.0)
 
 
-def powerup_vectors(order, current=1.5e-6, g_p=0.2, g_n=0.3, state=None, vdd5=5.0, vdd18=1.8):
-    """One supply order: the first supply ramps over 0 to 10 us and the second over 15 to 25 us,
-    and the run ends at 27 us. The vdd5 current settles to current with vdd18 absent, and the
-    count 1 nodes sit at their rails (or at the levels given in state) from 25 us."""
-    time = np.arange(0, 27e-6, 10e-9)
+def powerup_vectors(order, current=1.5e-6, g_p=0.2, g_n=0.3, state=None, vdd5=5.0, vdd18=1.8,
+                    off_current=None, off_state=None, off_g=0.0):
+    """One supply order: the first supply ramps over 0 to 10 us and the second over 15 to 25 us.
+    The vdd18 first run ends at 27 us; the vdd5 first run switches vdd18 off again over 27 to
+    37 us and ends at 40 us. The vdd5 current settles to current while vdd18 is absent (to
+    off_current once it is off again), and the count 1 nodes sit at their rails, or at the levels
+    in state (and in off_state once vdd18 is off), from 25 us. G rises by g_p and g_n before
+    vdd18 first arrives and by off_g once it is off again."""
+    stop = 40e-6 if order == "vdd5" else 27e-6
+    time = np.arange(0, stop, 10e-9)
     first, second = ramp(time, 0, 10e-6, 1.0), ramp(time, 15e-6, 10e-6, 1.0)
+    if order == "vdd5":
+        second = second - ramp(time, 27e-6, 10e-6, 1.0)
     supply5, supply18 = (first, second) if order == "vdd5" else (second, first)
     absent = supply18 < 0.01
+    off = time > 37e-6
+    settled = np.where(off, current if off_current is None else off_current, current)
     # a charging spike as vdd5 arrives, then the settled current
-    drawn = np.where(absent, current + 1e-3 * np.exp(-np.clip(time - 10e-6, 0, None) / 0.3e-6) * (time > 9e-6), 0.0)
+    drawn = np.where(absent, settled + 1e-3 * np.exp(-np.clip(time - 10e-6, 0, None) / 0.3e-6) * (time > 9e-6), 0.0)
     levels = {"xdut.shunt_gate": vdd5, "xdut.rx_gate": vdd5, "xdut.well_gate": vdd5,
-              "xdut.xtx_p_g": 0.0, "xdut.xtx_n_g": 0.0} | (state or {})
+              "xdut.xtx_p_g": 0.0, "xdut.xtx_n_g": 0.0}
     vectors = {"time": time, "vdd5": vdd5 * supply5, "vdd18": vdd18 * supply18, "rst_n": 0 * time,
                "i(vdd5)": -drawn, "xdut.chg": np.where(absent, 4.6 * supply5, 0.0)}
     for node in measure.POWERUP_PINS:
         vectors[node.replace("xtx_p.", "xtx_p_").replace("xtx_n.", "xtx_n_")] = 0 * time
     for node, level in levels.items():
-        vectors[node] = np.where(time >= 25e-6, level, 0.0)
+        up, gone = (state or {}).get(node, level), (off_state or {}).get(node, (state or {}).get(node, level))
+        vectors[node] = np.where(time >= 25e-6, np.where(off, gone, up), 0.0)
     # G while vdd18 is absent, and a larger bump after it arrives that must not count
-    vectors["xdut.xtx_p_g"] = vectors["xdut.xtx_p_g"] + np.where(absent, g_p * supply5, 0.0) + 1.0 * (time > 20e-6) * (time < 21e-6)
-    vectors["xdut.xtx_n_g"] = vectors["xdut.xtx_n_g"] + np.where(absent, g_n * supply5, 0.0)
+    before = absent & (time < 15e-6)
+    vectors["xdut.xtx_p_g"] = (vectors["xdut.xtx_p_g"] + np.where(before, g_p * supply5, 0.0) + off_g * off
+                               + 1.0 * (time > 20e-6) * (time < 21e-6))
+    vectors["xdut.xtx_n_g"] = vectors["xdut.xtx_n_g"] + np.where(before, g_n * supply5, 0.0)
     return vectors
 
 
@@ -405,6 +417,21 @@ def test_powerup_absent_current_gate_and_charge(g_p, g_n):
     assert figures["i5_absent_ua"] == pytest.approx(1.5, rel=1e-2)
     assert figures["g_absent_v"] == pytest.approx(0.45, rel=1e-6)
     assert figures["chg_absent_v"] == pytest.approx(4.6, rel=1e-6)
+
+
+@pytest.mark.parametrize("current, off_current", [(1.5e-6, 0.7e-6), (0.7e-6, 1.5e-6)])
+def test_powerup_absent_takes_the_worse_span(current, off_current):
+    vectors = powerup_vectors("vdd5", current, off_current=off_current, off_g=0.1 if current > off_current else 0.4)
+    figures = measure.powerup_absent(vectors, 5.0, 1.8)
+    assert figures["i5_absent_ua"] == pytest.approx(1.5, rel=1e-2)
+    assert figures["g_absent_v"] == pytest.approx(0.3 if current > off_current else 0.4, rel=1e-6)
+
+
+def test_powerup_absent_without_the_switch_off_fails():
+    vectors = powerup_vectors("vdd5")
+    vectors["vdd18"] = 1.8 * ramp(vectors["time"], 15e-6, 10e-6, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.powerup_absent(vectors, 5.0, 1.8)
 
 
 def test_powerup_absent_wrong_order_fails():
@@ -427,30 +454,43 @@ def test_powerup_state_at_count_1_has_no_fault():
 
 def test_powerup_state_counts_each_node_off_its_rail():
     state = {"xdut.shunt_gate": 0.0, "xdut.rx_gate": 4.4, "xdut.xtx_n_g": 4.5}
-    levels, faults = measure.powerup_state(powerup_vectors("vdd5", state=state), 5.0, 1.8)
+    levels, faults = measure.powerup_state(powerup_vectors("vdd18", state=state), 5.0, 1.8)
     assert faults == 3
     assert (levels["shunt_gate"], levels["series_gate"], levels["g_n"]) == (0.0, 4.4, 4.5)
 
 
 def test_powerup_state_takes_the_worst_point_of_the_window():
-    vectors = powerup_vectors("vdd5")
+    vectors = powerup_vectors("vdd18")
     vectors["xdut.well_gate"] = vectors["xdut.well_gate"] - 3.0 * (np.abs(vectors["time"] - 26.8e-6) < 15e-9)
     levels, faults = measure.powerup_state(vectors, 5.0, 1.8)
     assert (levels["well_gate"], faults) == (pytest.approx(2.0), 1)
 
 
 def test_powerup_state_with_reset_released_fails():
-    vectors = powerup_vectors("vdd5")
+    vectors = powerup_vectors("vdd18")
     vectors["rst_n"] = 1.8 * (vectors["time"] > 26e-6)
     with pytest.raises(measure.MeasureError):
         measure.powerup_state(vectors, 5.0, 1.8)
 
 
 def test_powerup_state_with_a_supply_still_ramping_fails():
-    vectors = powerup_vectors("vdd5")
+    vectors = powerup_vectors("vdd18")
     vectors["vdd18"] = 0.9 + 0 * vectors["time"]
     with pytest.raises(measure.MeasureError):
         measure.powerup_state(vectors, 5.0, 1.8)
+
+
+def test_powerup_state_before_the_switch_off_and_after_it():
+    vectors = powerup_vectors("vdd5", off_state={"xdut.rx_gate": 0.0, "xdut.xtx_p_g": 4.2})
+    levels, faults = measure.powerup_state(vectors, 5.0, 1.8, end=27e-6)
+    assert (levels["series_gate"], faults) == (5.0, 0)
+    levels, faults = measure.powerup_state(vectors, 5.0, 1.8, vdd18_up=False)
+    assert (levels["series_gate"], levels["g_p"], faults) == (0.0, pytest.approx(4.2), 2)
+
+
+def test_powerup_state_off_with_vdd18_still_up_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.powerup_state(powerup_vectors("vdd18"), 5.0, 1.8, vdd18_up=False)
 
 
 def write_powerup(folder, stressed):
@@ -477,6 +517,7 @@ def test_powerup_bench_in_both_orders(tmp_path, stressed):
     assert figures["state_faults"] == 0
     assert figures["vdd18_first_g_p_v"] == pytest.approx(0.05)
     assert figures["vdd5_first_g_p_v"] == 0.0
+    assert figures["vdd18_off_series_gate_v"] == 5.0
     assert figures["pin_min_v"] == pytest.approx(-0.2)
     assert figures["oxide_v"] == pytest.approx(5.4, rel=1e-6)
     assert figures["oxide_devices"] == 1

@@ -416,35 +416,55 @@ def supply_order(vectors, first, second, levels):
 
 
 def powerup_absent(vectors, vdd5, vdd18, settle=1e-6):
-    """vdd5 first: its current over the last settle before vdd18 starts, and the highest G of
-    either side and highest chg from the start until then."""
+    """vdd5 first: the vdd5 current over the last settle before vdd18 starts and over the last
+    settle of the run, once vdd18 is switched off again, and the highest G of either side and
+    highest chg while vdd18 is absent. The worst of the two spans is taken for each."""
     time = vector(vectors, "time")
     arrived, absent_end = supply_order(vectors, "vdd5", "vdd18", {"vdd5": vdd5, "vdd18": vdd18})
     if absent_end - settle < arrived:
         raise MeasureError(f"vdd18 starts {(absent_end - arrived) * 1e6:.3g} us after vdd5 arrives, "
                            f"within the {settle * 1e6:g} us window")
-    current = -window_mean(time, vector(vectors, "i(vdd5)"), absent_end - settle, absent_end)
-    gate = worst(window_max(time, vector(vectors, node), time[0], absent_end) for node in POWERUP_LOW.values())
-    charge = window_max(time, vector(vectors, "xdut.chg"), time[0], absent_end)
-    return {"i5_absent_ua": worst([current * 1e6]), "g_absent_v": gate, "chg_absent_v": worst([charge])}
+    gone = switched_off(vectors, vdd18)
+    if time[-1] - settle < gone:
+        raise MeasureError(f"the run ends {(time[-1] - gone) * 1e6:.3g} us after vdd18 is gone, "
+                           f"within the {settle * 1e6:g} us window")
+    spans = [(time[0], absent_end), (_last_crossing(time, vector(vectors, "vdd18"), 0.99 * vdd18, gone, False), time[-1])]
+    supply = vector(vectors, "i(vdd5)")
+    current = worst(-window_mean(time, supply, end - settle, end) for _, end in spans)
+    gate = worst(window_max(time, vector(vectors, node), begin, end) for node in POWERUP_LOW.values() for begin, end in spans)
+    charge = worst(window_max(time, vector(vectors, "xdut.chg"), begin, end) for begin, end in spans)
+    return {"i5_absent_ua": current * 1e6, "g_absent_v": gate, "chg_absent_v": charge}
 
 
-def powerup_state(vectors, vdd5, vdd18, window=0.5e-6):
-    """Worst level of each count 1 node over the last window of a run that ends with both
-    supplies up and reset low, and how many of them are off their rail."""
+def switched_off(vectors, vdd18):
+    """Moment at which vdd18, once up, has fallen back below 1 % of its level."""
+    time, supply = vector(vectors, "time"), vector(vectors, "vdd18")
+    arrived = crossing(time, supply, 0.99 * vdd18, time[0], True)
+    return crossing(time, supply, 0.01 * vdd18, arrived, False)
+
+
+def powerup_state(vectors, vdd5, vdd18, end=None, window=0.5e-6, vdd18_up=True):
+    """Worst level of each count 1 node over the window before end (by default the end of the
+    run), which must find reset low and vdd5 up, with vdd18 up or, if not vdd18_up, gone, and how
+    many of the nodes are off their rail."""
     time = vector(vectors, "time")
-    start = time[-1] - window
-    for name, level in (("vdd5", vdd5), ("vdd18", vdd18)):
-        if window_min(time, vector(vectors, name), start, time[-1]) < 0.99 * level:
-            raise MeasureError(f"{name} is not up at the end of the run")
+    end = time[-1] if end is None else end
+    start = end - window
+    if window_min(time, vector(vectors, "vdd5"), start, end) < 0.99 * vdd5:
+        raise MeasureError(f"vdd5 is not up before {end * 1e6:.3g} us")
+    supply = vector(vectors, "vdd18")
+    if vdd18_up and window_min(time, supply, start, end) < 0.99 * vdd18:
+        raise MeasureError(f"vdd18 is not up before {end * 1e6:.3g} us")
+    if not vdd18_up and window_max(time, supply, start, end) > 0.01 * vdd18:
+        raise MeasureError(f"vdd18 is not off before {end * 1e6:.3g} us")
     if window_max(time, vector(vectors, "rst_n"), time[0], time[-1]) > 0.1 * vdd18:
         raise MeasureError("rst_n rose during the run")
     levels, faults = {}, 0
     for name, node in POWERUP_HIGH.items():
-        levels[name] = worst([window_min(time, vector(vectors, node), start, time[-1])])
+        levels[name] = worst([window_min(time, vector(vectors, node), start, end)])
         faults += levels[name] < 0.9 * vdd5
     for name, node in POWERUP_LOW.items():
-        levels[name] = worst([window_max(time, vector(vectors, node), start, time[-1])])
+        levels[name] = worst([window_max(time, vector(vectors, node), start, end)])
         faults += levels[name] > 0.1
     return levels, int(faults)
 
@@ -456,11 +476,17 @@ def powerup(folder, vdd5, vdd18):
     supply_order(runs["vdd18"], "vdd18", "vdd5", levels)
     figures = powerup_absent(runs["vdd5"], vdd5, vdd18)
 
+    # count 1 with both supplies up in either order, and in the vdd5 first run once more after
+    # vdd18 is switched off again
+    time = vector(runs["vdd5"], "time")
+    falling = _last_crossing(time, vector(runs["vdd5"], "vdd18"), 0.99 * vdd18, switched_off(runs["vdd5"], vdd18), False)
+    checks = {"vdd5_first": (runs["vdd5"], falling, True), "vdd18_first": (runs["vdd18"], None, True),
+              "vdd18_off": (runs["vdd5"], None, False)}
     faults = 0
-    for order, vectors in runs.items():
-        state, failed = powerup_state(vectors, vdd5, vdd18)
+    for case, (vectors, end, up) in checks.items():
+        state, failed = powerup_state(vectors, vdd5, vdd18, end, vdd18_up=up)
         faults += failed
-        figures |= {f"{order}_first_{name}_v": level for name, level in state.items()}
+        figures |= {f"{case}_{name}_v": level for name, level in state.items()}
     figures["state_faults"] = faults
 
     # lowest PMUT pin or well, against substrate injection from their n+ diffusions
