@@ -355,3 +355,83 @@ def test_a_vector_of_an_extracted_cell_is_found_by_its_schematic_name():
     assert list(measure.vector(vectors, "xdut.xtx_p.g")) == [1.0, 2.0]
     with pytest.raises(measure.MeasureError):
         measure.vector(vectors, "xdut.xtx_n.g")
+
+
+# PMUT pins, wells and the charger's ranges
+
+def exit_vectors(time, pin_dip, well_dip):
+    """Both pins and wells at ground, with a dip on the P pin and on the N well."""
+    flat = 0 * time
+    return {"time": time, "pmutp": flat - pin_dip * ((time > 1e-6) & (time < 1.2e-6)), "pmutn": flat + 0.01,
+            "v(xdut.xtx_p_pw)": flat, "v(xdut.xtx_n_pw)": flat - well_dip * ((time > 2e-6) & (time < 2.1e-6))}
+
+
+NODES = ["pmutp", "pmutn", "xdut.xtx_p.pw", "xdut.xtx_n.pw"]
+
+
+@pytest.mark.parametrize("pin_dip, well_dip", [(0.46, 0.21), (0.21, 0.46)])
+def test_undershoot_is_the_deeper_dip_of_a_pin_or_a_well(pin_dip, well_dip):
+    time = np.arange(0, 3e-6, 1e-9)
+    assert measure.undershoot(exit_vectors(time, pin_dip, well_dip), NODES) == pytest.approx(-0.46)
+
+
+def test_undershoot_is_signed():
+    time = np.arange(0, 3e-6, 1e-9)
+    vectors = exit_vectors(time, 0.0, 0.0)
+    vectors["pmutp"] = vectors["pmutp"] + 5.0 * ((time > 1e-6) & (time < 1.5e-6))
+    assert measure.undershoot(vectors, NODES) == pytest.approx(0.0)
+
+
+def test_undershoot_without_a_well_fails():
+    time = np.arange(0, 3e-6, 1e-9)
+    vectors = exit_vectors(time, 0.46, 0.21)
+    del vectors["v(xdut.xtx_n_pw)"]
+    with pytest.raises(measure.MeasureError):
+        measure.undershoot(vectors, NODES)
+
+
+def charger_vectors(time, dip_p, dip_n, lift):
+    """MC on both sides at ff_hot: G charged to 4.8 V then held at ground with a dip below it,
+    boot_b at vdd5 and grounded 0.2 us before G, the N side's boot_b lifted above vdd5 once."""
+    flat = 0 * time
+    early = time < 1e-6
+    vectors = {"time": time, "vdd5": flat + 5.5, "vss": flat}
+    for side, dip in (("p", dip_p), ("n", dip_n)):
+        vectors[f"xdut.xtx_{side}.g"] = np.where(early, 4.8, 0.0) - dip * ((time > 2e-6) & (time < 2.05e-6))
+        vectors[f"xdut.xtx_{side}.boot_b"] = np.where(time < 0.8e-6, 5.5, 0.0)
+    vectors["xdut.xtx_n.boot_b"] = vectors["xdut.xtx_n.boot_b"] + lift * ((time > 0.5e-6) & (time < 0.6e-6))
+    return vectors
+
+
+@pytest.mark.parametrize("dip_p, dip_n", [(0.045, 0.02), (0.02, 0.045)])
+def test_charger_ranges_of_a_known_case(dip_p, dip_n):
+    time = np.arange(0, 3e-6, 1e-9)
+    figures = measure.charger_ranges(charger_vectors(time, dip_p, dip_n, 0.1))
+    assert figures["charger_vgs_v"] == pytest.approx(5.545)
+    assert figures["charger_vbs_v"] == pytest.approx(-5.6)
+    assert figures["charger_vds_v"] == pytest.approx(4.8)
+
+
+def test_charger_gate_source_is_taken_from_the_lower_terminal():
+    time = np.arange(0, 3e-6, 1e-9)
+    vectors = charger_vectors(time, 0.0, 0.0, 0.0)
+    vectors["xdut.xtx_p.boot_b"] = vectors["xdut.xtx_p.boot_b"] - 0.03 * ((time > 2.5e-6) & (time < 2.6e-6))
+    figures = measure.charger_ranges(vectors)
+    assert figures["charger_vgs_v"] == pytest.approx(5.53)
+    assert figures["charger_vbs_v"] == pytest.approx(-5.5)
+
+
+def test_charger_ranges_without_boot_b_fail():
+    time = np.arange(0, 3e-6, 1e-9)
+    vectors = charger_vectors(time, 0.045, 0.02, 0.1)
+    del vectors["xdut.xtx_p.boot_b"]
+    with pytest.raises(measure.MeasureError):
+        measure.charger_ranges(vectors)
+
+
+def test_charger_ranges_with_a_garbled_sample_fail():
+    time = np.arange(0, 3e-6, 1e-9)
+    vectors = charger_vectors(time, 0.045, 0.02, 0.1)
+    vectors["xdut.xtx_n.g"][1500] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.charger_ranges(vectors)

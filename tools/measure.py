@@ -366,17 +366,36 @@ def system(folder, vdd5, vdd18):
     dips = [window_min(time, vector(vectors, f"xdut.xtx_{side}.g"), time[0], time[-1]) for side in "pn"]
     figures["g_dip_mv"] = max(0.0, -worst(dips, min)) * 1e3
 
-    # MC against the range where its model holds (drain G, source boot_b, body vss)
-    drain_source, body_source = [], []
-    for side in "pn":
-        boot = vector(vectors, f"xdut.xtx_{side}.boot_b")
-        drain_source.append(window_max(time, vector(vectors, f"xdut.xtx_{side}.g") - boot, time[0], time[-1]))
-        body_source.append(window_min(time, vector(vectors, "vss") - boot, time[0], time[-1]))
-    figures["charger_vds_v"] = worst(drain_source)
-    figures["charger_vbs_v"] = worst(body_source, min)
+    figures["pin_undershoot_v"] = undershoot(vectors, [f"pmut{side}" for side in "pn"]
+                                             + [f"xdut.xtx_{side}.pw" for side in "pn"])
+    figures |= charger_ranges(vectors)
 
     figures |= sequencer_timing(time, vectors, vdd18)
     return figures
+
+
+def undershoot(vectors, nodes):
+    """Most negative voltage of any of the nodes over the whole run."""
+    time = vector(vectors, "time")
+    return worst((window_min(time, vector(vectors, node), time[0], time[-1]) for node in nodes), min)
+
+
+def charger_ranges(vectors):
+    """MC of both TX halves against the range where its model holds (drain G, gate vdd5, source
+    boot_b, body vss). VGS is taken from whichever of G and boot_b is lower, since that one acts
+    as the source."""
+    time = vector(vectors, "time")
+    gate = vector(vectors, "vdd5")
+    body = vector(vectors, "vss")
+    drain_source, body_source, gate_source = [], [], []
+    for side in "pn":
+        drain = vector(vectors, f"xdut.xtx_{side}.g")
+        boot = vector(vectors, f"xdut.xtx_{side}.boot_b")
+        drain_source.append(window_max(time, drain - boot, time[0], time[-1]))
+        body_source.append(window_min(time, body - boot, time[0], time[-1]))
+        gate_source.append(window_max(time, gate - np.minimum(drain, boot), time[0], time[-1]))
+    return {"charger_vds_v": worst(drain_source), "charger_vbs_v": worst(body_source, min),
+            "charger_vgs_v": worst(gate_source)}
 
 
 def idle(folder, vdd18):
