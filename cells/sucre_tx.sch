@@ -359,15 +359,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-N 1920 360 1920 380 {lab=mbn_g}
-C {devices/lab_pin.sym} 1920 380 0 1 {name=l_193 sig_type=std_logic lab=mbn_g}
+N 1920 360 1920 380 {lab=mbn_g_up}
+C {devices/lab_pin.sym} 1920 380 0 1 {name=l_193 sig_type=std_logic lab=mbn_g_up}
 N 1920 300 1920 280 {lab=vdd5}
 C {devices/lab_pin.sym} 1920 280 0 1 {name=l_195 sig_type=std_logic lab=vdd5}
 N 1880 330 1860 330 {lab=mbn_g_b}
 C {devices/lab_pin.sym} 1860 330 0 0 {name=l_197 sig_type=std_logic lab=mbn_g_b}
 N 1920 330 1940 330 {lab=vdd5}
 C {devices/lab_pin.sym} 1940 330 0 1 {name=l_199 sig_type=std_logic lab=vdd5}
-T {4u/0.5u: MBN on within a few ns} 1960 270 0 0 0.2 0.2 {}
+T {4u/0.5u} 1960 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 500 0 0 {name=MGN
 L=1
 W=1
@@ -403,8 +403,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-N 2720 360 2720 380 {lab=mbn_off}
-C {devices/lab_pin.sym} 2720 380 0 1 {name=l_213 sig_type=std_logic lab=mbn_off}
+N 2720 360 2720 380 {lab=mbn_off_up}
+C {devices/lab_pin.sym} 2720 380 0 1 {name=l_213 sig_type=std_logic lab=mbn_off_up}
 N 2720 300 2720 280 {lab=vdd5}
 C {devices/lab_pin.sym} 2720 280 0 1 {name=l_215 sig_type=std_logic lab=vdd5}
 N 2680 330 2660 330 {lab=mbn_g}
@@ -440,3 +440,180 @@ C {devices/lab_pin.sym} 3400 -330 0 1 {name=l_cbb_top sig_type=std_logic lab=boo
 N 3400 -250 3400 -230 {lab=vss}
 C {devices/lab_pin.sym} 3400 -230 0 1 {name=l_cbb_bottom sig_type=std_logic lab=vss}
 T {16u x 16u, 0.5 pF: holds boot_b within the rails while it floats between the phases} 3460 -300 0 0 0.2 0.2 {}
+T {Soft discharge} 0 700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 800 0 0 {name=MBS
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 120 770 120 750 {lab=boot_b}
+C {devices/lab_pin.sym} 120 750 0 1 {name=l_mbs_t sig_type=std_logic lab=boot_b}
+N 120 830 120 850 {lab=vss}
+C {devices/lab_pin.sym} 120 850 0 1 {name=l_mbs_b sig_type=std_logic lab=vss}
+N 80 800 60 800 {lab=mbs_g}
+C {devices/lab_pin.sym} 60 800 0 0 {name=l_mbs_g sig_type=std_logic lab=mbs_g}
+N 120 800 140 800 {lab=vss}
+C {devices/lab_pin.sym} 140 800 0 1 {name=l_mbs_s sig_type=std_logic lab=vss}
+T {1u/0.5u: about 0.6 mA, so G falls at 0.2 to 0.4 V/ns while MT still holds the pin} 160 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 800 0 0 {name=MSP
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 820 770 820 750 {lab=vdd5}
+C {devices/lab_pin.sym} 820 750 0 1 {name=l_msp_t sig_type=std_logic lab=vdd5}
+N 820 830 820 850 {lab=mbs_g}
+C {devices/lab_pin.sym} 820 850 0 1 {name=l_msp_b sig_type=std_logic lab=mbs_g}
+N 780 800 760 800 {lab=mbn_g_b}
+C {devices/lab_pin.sym} 760 800 0 0 {name=l_msp_g sig_type=std_logic lab=mbn_g_b}
+N 820 800 840 800 {lab=vdd5}
+C {devices/lab_pin.sym} 840 800 0 1 {name=l_msp_s sig_type=std_logic lab=vdd5}
+T {2u/0.5u: MBS on within a few ns} 860 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 970 0 0 {name=MSN
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 820 940 820 920 {lab=mbs_g}
+C {devices/lab_pin.sym} 820 920 0 1 {name=l_msn_t sig_type=std_logic lab=mbs_g}
+N 820 1000 820 1020 {lab=vss}
+C {devices/lab_pin.sym} 820 1020 0 1 {name=l_msn_b sig_type=std_logic lab=vss}
+N 780 970 760 970 {lab=mbn_g_b}
+C {devices/lab_pin.sym} 760 970 0 0 {name=l_msn_g sig_type=std_logic lab=mbn_g_b}
+N 820 970 840 970 {lab=vss}
+C {devices/lab_pin.sym} 840 970 0 1 {name=l_msn_s sig_type=std_logic lab=vss}
+T {1u/1u} 860 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 800 0 0 {name=MGP2
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 1520 770 1520 750 {lab=mbn_g_up}
+C {devices/lab_pin.sym} 1520 750 0 1 {name=l_mgp2_t sig_type=std_logic lab=mbn_g_up}
+N 1520 830 1520 850 {lab=mbn_g}
+C {devices/lab_pin.sym} 1520 850 0 1 {name=l_mgp2_b sig_type=std_logic lab=mbn_g}
+N 1480 800 1460 800 {lab=boot_b}
+C {devices/lab_pin.sym} 1460 800 0 0 {name=l_mgp2_g sig_type=std_logic lab=boot_b}
+N 1520 800 1540 800 {lab=vdd5}
+C {devices/lab_pin.sym} 1540 800 0 1 {name=l_mgp2_s sig_type=std_logic lab=vdd5}
+T {0.42u/1u: weak, so MGN2 wins until boot_b is low} 1560 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 970 0 0 {name=MGN2
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 1520 940 1520 920 {lab=mbn_g}
+C {devices/lab_pin.sym} 1520 920 0 1 {name=l_mgn2_t sig_type=std_logic lab=mbn_g}
+N 1520 1000 1520 1020 {lab=vss}
+C {devices/lab_pin.sym} 1520 1020 0 1 {name=l_mgn2_b sig_type=std_logic lab=vss}
+N 1480 970 1460 970 {lab=boot_b}
+C {devices/lab_pin.sym} 1460 970 0 0 {name=l_mgn2_g sig_type=std_logic lab=boot_b}
+N 1520 970 1540 970 {lab=vss}
+C {devices/lab_pin.sym} 1540 970 0 1 {name=l_mgn2_s sig_type=std_logic lab=vss}
+T {4u/0.5u: MBN stays off until boot_b, and with it G, is below about 1 V} 1560 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 800 0 0 {name=MFP2
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 2220 770 2220 750 {lab=mbn_off_up}
+C {devices/lab_pin.sym} 2220 750 0 1 {name=l_mfp2_t sig_type=std_logic lab=mbn_off_up}
+N 2220 830 2220 850 {lab=mbn_off}
+C {devices/lab_pin.sym} 2220 850 0 1 {name=l_mfp2_b sig_type=std_logic lab=mbn_off}
+N 2180 800 2160 800 {lab=mbs_g}
+C {devices/lab_pin.sym} 2160 800 0 0 {name=l_mfp2_g sig_type=std_logic lab=mbs_g}
+N 2220 800 2240 800 {lab=vdd5}
+C {devices/lab_pin.sym} 2240 800 0 1 {name=l_mfp2_s sig_type=std_logic lab=vdd5}
+T {4u/0.5u: MBP also waits for MBS to be off} 2260 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 970 0 0 {name=MFN2
+L=0.5
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 2220 940 2220 920 {lab=mbn_off}
+C {devices/lab_pin.sym} 2220 920 0 1 {name=l_mfn2_t sig_type=std_logic lab=mbn_off}
+N 2220 1000 2220 1020 {lab=vss}
+C {devices/lab_pin.sym} 2220 1020 0 1 {name=l_mfn2_b sig_type=std_logic lab=vss}
+N 2180 970 2160 970 {lab=mbs_g}
+C {devices/lab_pin.sym} 2160 970 0 0 {name=l_mfn2_g sig_type=std_logic lab=mbs_g}
+N 2220 970 2240 970 {lab=vss}
+C {devices/lab_pin.sym} 2240 970 0 1 {name=l_mfn2_s sig_type=std_logic lab=vss}
+T {4u/0.5u} 2260 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 800 0 0 {name=MWD
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 2920 770 2920 750 {lab=PW}
+C {devices/lab_pin.sym} 2920 750 0 1 {name=l_mwd_t sig_type=std_logic lab=PW}
+N 2920 830 2920 850 {lab=vss}
+C {devices/lab_pin.sym} 2920 850 0 1 {name=l_mwd_b sig_type=std_logic lab=vss}
+N 2880 800 2860 800 {lab=mbn_g}
+C {devices/lab_pin.sym} 2860 800 0 0 {name=l_mwd_g sig_type=std_logic lab=mbn_g}
+N 2920 800 2940 800 {lab=vss}
+C {devices/lab_pin.sym} 2940 800 0 1 {name=l_mwd_s sig_type=std_logic lab=vss}
+T {2u/0.5u: grounds PW as MBN pulls G the last volt down, since MWT is off by then} 2960 740 0 0 0.2 0.2 {}
