@@ -10,13 +10,15 @@ array set size {
     MBN  {200 0.5 20}
     MCP1 {2 0.5 1}  MCP2 {2 0.5 1}  MCN1 {2 0.5 1}  MCN2 {2 0.5 1}
     MDP1 {4 0.5 1}  MDP2 {2 0.5 1}  MDN1 {2 0.5 1}  MDN2 {2 0.5 1}
-    MGP  {4 0.5 1}  MGN  {1 1 1}
-    MFP  {4 0.5 1}  MFN  {4 0.5 1}
+    MGP  {4 0.5 1}  MGN  {1 1 1}  MGP2 {0.42 1 1}  MGN2 {4 0.5 1}
+    MFP  {4 0.5 1}  MFN  {4 0.5 1}  MFP2 {4 0.5 1}  MFN2 {4 0.5 1}
+    MSP  {2 0.5 1}  MSN  {1 1 1}  MBS  {1 0.5 1}
+    MWD  {2 0.5 1}
 }
 set cap_main 15.5  ;# CB1 to CB4, square
 set cap_boot 16.0  ;# CBB, square
 
-set cell_w 61.41
+set cell_w 73.5
 set cell_h 42.0
 
 file mkdir build/layout
@@ -168,14 +170,20 @@ set logic {
     2 MDP1 MDN1
     3 MDP2 MDN2
     4 MGP  MGN
-    5 MFP  MFN
-    6 MBP  {}
+    5 MGP2 MGN2
+    6 MFP  MFN
+    7 MFP2 MFN2
+    8 MBP  {}
+    9 MSP  MSN
+    10 {}  MBS
 }
 foreach {k p n} $logic {
     set x [expr {$xL0 + $k*$pitch}]
     set c($k) $x
-    lassign [finger $p] w
-    mos $p pfet_g5v0d10v5 $x [expr {$yPd + $w/2.0 - 0.18}] topc 0
+    if {$p ne ""} {
+        lassign [finger $p] w
+        mos $p pfet_g5v0d10v5 $x [expr {$yPd + $w/2.0 - 0.18}] topc 0
+    }
     if {$n ne ""} {
         lassign [finger $n] w
         mos $n nfet_g5v0d10v5 $x [expr {$yNd - $w/2.0 + 0.155}] botc 0
@@ -255,25 +263,32 @@ rect metal2 54.2 24.7 54.8 [expr {$yA-0.6}]
 # Logic tracks: middle channel for gates, top and bottom channels for drains.
 # mbp_g is held only by 2 um devices, so its tracks sit at the edge of each channel, beside
 # vdd5, chg or an empty slot, away from the nets that switch while it holds.
-set mid  {mbp_g 12.0 chg 12.6 dis 13.2 mbn_off 13.8 mbn_g_b 14.4 mbn_g 15.0}
-set top  {mbp_g 21.7 vdd5 22.3 mbn_g_b 22.9 mbn_g 23.5 mbn_off 24.1 boot_b 24.7}
-set bot  {mbp_g 3.7 mbn_g_b 4.9 mbn_g 5.5 mbn_off 6.1}
-set vert {mbn_g_b 57.15 mbn_g 57.75 mbn_off 58.35 mbp_g 59.55 chg 31.15 dis 35.15}
-set gates {0 mbn_off 1 chg 2 dis 3 mbp_g 4 mbn_g_b 5 mbn_g 6 mbp_g}
+set mid  {mbp_g 12.0 chg 12.45 dis 12.9 mbn_off 13.35 mbn_g_b 13.8 mbn_g 14.25 boot_b 14.7 mbs_g 15.15}
+set top  {mbp_g 21.7 vdd5 22.3 mbn_g_b 22.9 mbn_g 23.5 mbn_off 24.1 boot_b 24.7 mbs_g 25.3}
+set bot  {mbp_g 3.7 mbn_g_b 4.9 mbn_g 5.5 mbn_off 6.1 mbs_g 6.7 boot_b 7.3}
+set vert {mbn_g_b 69.15 mbn_g 69.75 mbn_off 70.35 mbs_g 70.95 boot_b 71.55 mbp_g 72.45 chg 31.15 dis 35.15}
+set gates {0 mbn_off 1 chg 2 dis 3 mbp_g 4 mbn_g_b 5 boot_b 6 mbn_g 7 mbs_g 8 mbp_g 9 mbn_g_b 10 mbs_g}
 # Left and right strip nets of each column. Supply strips also tie to their ring.
 set pstrips {
     0 {vdd5 mbp_g} 1 {mbp_g vdd5} 2 {vdd5 mbn_g_b} 3 {mbn_g_b vdd5}
-    4 {vdd5 mbn_g} 5 {vdd5 mbn_off} 6 {vdd5 boot_b}
+    4 {vdd5 mbn_g_up} 5 {mbn_g_up mbn_g} 6 {vdd5 mbn_off_up} 7 {mbn_off_up mbn_off}
+    8 {vdd5 boot_b} 9 {vdd5 mbs_g}
 }
 set nstrips {
     0 {vss chg_n} 1 {chg_n mbp_g} 2 {mbn_g_b dis_n} 3 {dis_n vss}
-    4 {vss mbn_g} 5 {vss mbn_off}
+    4 {vss mbn_g} 5 {mbn_g vss} 6 {vss mbn_off} 7 {mbn_off vss}
+    9 {vss mbs_g} 10 {vss boot_b}
+}
+
+proc strip_dx {name} {
+    lassign [finger $name] w l
+    return [expr {($l + 0.29)/2.0}]
 }
 
 # Gate bars and their via to the middle tracks
 foreach {k net} $gates {
     set ytr [dict get $mid $net]
-    set ybot [expr {$k == 6 ? $ytr - 0.1 : $yNd + 0.16}]
+    set ybot [expr {[lindex $logic [expr {$k*3 + 2}]] eq "" ? $ytr - 0.1 : $yNd + 0.16}]
     rect metal1 [expr {$c($k)-0.23}] $ybot [expr {$c($k)+0.23}] [expr {$yPd-0.205}]
     via1 $c($k) [expr {$ytr+0.15}]
 }
@@ -336,7 +351,7 @@ foreach {net y} $top {
     set xs {}
     foreach {k nets} $pstrips {
         foreach side {-1 1} n $nets {
-            if {$n eq $net} {lappend xs [expr {$c($k) + $side*0.395}]}
+            if {$n eq $net} {lappend xs [expr {$c($k) + $side*[strip_dx [lindex $logic [expr {$k*3 + 1}]]]}]}
         }
     }
     if {[dict exists $vert $net]} {lappend xs [dict get $vert $net]}
@@ -345,7 +360,7 @@ foreach {net y} $top {
 foreach {net y} $bot {
     set xs {}
     foreach {k nets} $nstrips {
-        set dx [expr {$k == 4 ? 0.645 : 0.395}]
+        set dx [strip_dx [lindex $logic [expr {$k*3 + 2}]]]
         foreach side {-1 1} n $nets {
             if {$n eq $net} {lappend xs [expr {$c($k) + $side*$dx}]}
         }
@@ -369,6 +384,8 @@ foreach {net x} $vert {
     via1 $x [expr {$y1+0.15}]
     via1 $x [expr {[dict get $top $net]+0.15}]
 }
+# MBN's gate strip runs on over the new columns to the mbn_g link
+rect metal1 [expr {[gate MBN $xMBN 19]}] [expr {$yA-5.5}] [expr {[dict get $vert mbn_g]+0.15}] [expr {$yA-5.16}]
 
 # vdd5: MC gate, deep n-well ring, logic top track, pin
 rect metal1 29.0 [dict get $top vdd5] 29.4 [expr {$yA-5.16}]
@@ -382,6 +399,22 @@ via1 $xMWG 1.2
 tie [expr {$xMWG+0.395}] [expr {$xMWG+1.065}] $yMWG
 rect viali [expr {$xMWG+0.98}] [expr {$yMWG-5.4}] [expr {$xMWG+1.15}] [expr {$yMWG+5.4}]
 rect metal1 [expr {$xMWG+0.92}] 0.2 [expr {$xMWG+1.21}] [expr {$yMWG+5.46}]
+
+# MWD beside MWG: vss on its left strip, PW on its right, gate mbn_g from the middle track
+set xMWD 24.2
+set yMWD 18.0
+set xTap 30.0
+mos MWD nfet_g5v0d10v5 $xMWD $yMWD topc 0
+tie [expr {$xMWD-0.395}] [expr {$xMWD-1.065}] $yMWD
+rect metal1 [expr {$xMWG+0.92}] [expr {$yMWD-0.175}] [expr {$xMWD-0.25}] [expr {$yMWD+0.175}]
+via1 [expr {$xMWG-0.395}] [expr {$yMWD+0.6}]
+via1 [expr {$xMWD+0.395}] [expr {$yMWD+0.6}]
+rect metal2 [expr {$xMWG-0.555}] [expr {$yMWD+0.47}] [expr {$xMWD+0.555}] [expr {$yMWD+0.73}]
+set ymbn [dict get $mid mbn_g]
+rect metal1 [expr {$xMWD-0.23}] [expr {$ymbn-0.01}] [expr {$xMWD+0.23}] [expr {$yMWD-1.16}]
+rect metal1 [expr {$xMWD-0.23}] [expr {$ymbn-0.01}] [expr {$xTap+0.16}] [expr {$ymbn+0.31}]
+via1 $xTap [expr {$ymbn+0.15}]
+track metal2 $ymbn [expr {$xTap-0.3}] $c(6)
 
 # Capacitor plates: one met3 bottom plate on pmut, met4 tops joined to G
 rect metal3 1.0 3.3 39.66 35.9
@@ -401,7 +434,7 @@ via3 40.15 36.95
 rect metal3 40.8 2.7 58.66 4.0
 rect via2 42.0 2.91 56.0 3.19
 rect metal4 47.0 19.0 48.0 25.3
-track metal2 24.7 47.0 [expr {$c(6)+0.7}]
+track metal2 24.7 47.0 [expr {$c(8)+0.7}]
 rect metal3 46.9 24.3 48.1 25.3
 via2 47.2 24.85
 via3 47.7 24.9
