@@ -347,8 +347,8 @@ N 1420 500 1440 500 {lab=vss}
 C {devices/lab_pin.sym} 1440 500 0 1 {name=l_189 sig_type=std_logic lab=vss}
 T {2u/0.5u} 1460 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 330 0 0 {name=MGP
-L=0.5
-W=4
+L=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -359,15 +359,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-N 1920 360 1920 380 {lab=mbn_g_up}
-C {devices/lab_pin.sym} 1920 380 0 1 {name=l_193 sig_type=std_logic lab=mbn_g_up}
+N 1920 360 1920 380 {lab=mbn_g}
+C {devices/lab_pin.sym} 1920 380 0 1 {name=l_193 sig_type=std_logic lab=mbn_g}
 N 1920 300 1920 280 {lab=vdd5}
 C {devices/lab_pin.sym} 1920 280 0 1 {name=l_195 sig_type=std_logic lab=vdd5}
 N 1880 330 1860 330 {lab=mbn_g_b}
 C {devices/lab_pin.sym} 1860 330 0 0 {name=l_197 sig_type=std_logic lab=mbn_g_b}
 N 1920 330 1940 330 {lab=vdd5}
 C {devices/lab_pin.sym} 1940 330 0 1 {name=l_199 sig_type=std_logic lab=vdd5}
-T {4u/0.5u} 1960 270 0 0 0.2 0.2 {}
+T {0.42u/1u: weak, so that MGN2 overrides it while boot_b is high} 1960 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 500 0 0 {name=MGN
 L=1
 W=1
@@ -403,10 +403,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-N 2720 360 2720 380 {lab=mbn_off_up}
-C {devices/lab_pin.sym} 2720 380 0 1 {name=l_213 sig_type=std_logic lab=mbn_off_up}
-N 2720 300 2720 280 {lab=vdd5}
-C {devices/lab_pin.sym} 2720 280 0 1 {name=l_215 sig_type=std_logic lab=vdd5}
+N 2720 360 2720 380 {lab=mbn_off}
+C {devices/lab_pin.sym} 2720 380 0 1 {name=l_213 sig_type=std_logic lab=mbn_off}
+N 2720 300 2720 280 {lab=mbn_off_up}
+C {devices/lab_pin.sym} 2720 280 0 1 {name=l_215 sig_type=std_logic lab=mbn_off_up}
 N 2680 330 2660 330 {lab=mbn_g}
 C {devices/lab_pin.sym} 2660 330 0 0 {name=l_217 sig_type=std_logic lab=mbn_g}
 N 2720 330 2740 330 {lab=vdd5}
@@ -507,28 +507,6 @@ C {devices/lab_pin.sym} 760 970 0 0 {name=l_msn_g sig_type=std_logic lab=mbn_g_b
 N 820 970 840 970 {lab=vss}
 C {devices/lab_pin.sym} 840 970 0 1 {name=l_msn_s sig_type=std_logic lab=vss}
 T {1u/1u} 860 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 800 0 0 {name=MGP2
-L=1
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X}
-N 1520 770 1520 750 {lab=mbn_g_up}
-C {devices/lab_pin.sym} 1520 750 0 1 {name=l_mgp2_t sig_type=std_logic lab=mbn_g_up}
-N 1520 830 1520 850 {lab=mbn_g}
-C {devices/lab_pin.sym} 1520 850 0 1 {name=l_mgp2_b sig_type=std_logic lab=mbn_g}
-N 1480 800 1460 800 {lab=boot_b}
-C {devices/lab_pin.sym} 1460 800 0 0 {name=l_mgp2_g sig_type=std_logic lab=boot_b}
-N 1520 800 1540 800 {lab=vdd5}
-C {devices/lab_pin.sym} 1540 800 0 1 {name=l_mgp2_s sig_type=std_logic lab=vdd5}
-T {0.42u/1u: weak, so MGN2 wins until boot_b is low} 1560 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 970 0 0 {name=MGN2
 L=0.5
 W=4
@@ -550,7 +528,7 @@ N 1480 970 1460 970 {lab=boot_b}
 C {devices/lab_pin.sym} 1460 970 0 0 {name=l_mgn2_g sig_type=std_logic lab=boot_b}
 N 1520 970 1540 970 {lab=vss}
 C {devices/lab_pin.sym} 1540 970 0 1 {name=l_mgn2_s sig_type=std_logic lab=vss}
-T {4u/0.5u: MBN stays off until boot_b, and with it G, is below about 1 V} 1560 910 0 0 0.2 0.2 {}
+T {4u/0.5u: overrides MGP until boot_b, and with it G, is below about 1 V} 1560 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 800 0 0 {name=MFP2
 L=0.5
 W=4
@@ -564,15 +542,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-N 2220 770 2220 750 {lab=mbn_off_up}
-C {devices/lab_pin.sym} 2220 750 0 1 {name=l_mfp2_t sig_type=std_logic lab=mbn_off_up}
-N 2220 830 2220 850 {lab=mbn_off}
-C {devices/lab_pin.sym} 2220 850 0 1 {name=l_mfp2_b sig_type=std_logic lab=mbn_off}
+N 2220 770 2220 750 {lab=vdd5}
+C {devices/lab_pin.sym} 2220 750 0 1 {name=l_mfp2_t sig_type=std_logic lab=vdd5}
+N 2220 830 2220 850 {lab=mbn_off_up}
+C {devices/lab_pin.sym} 2220 850 0 1 {name=l_mfp2_b sig_type=std_logic lab=mbn_off_up}
 N 2180 800 2160 800 {lab=mbs_g}
 C {devices/lab_pin.sym} 2160 800 0 0 {name=l_mfp2_g sig_type=std_logic lab=mbs_g}
 N 2220 800 2240 800 {lab=vdd5}
 C {devices/lab_pin.sym} 2240 800 0 1 {name=l_mfp2_s sig_type=std_logic lab=vdd5}
-T {4u/0.5u: MBP also waits for MBS to be off} 2260 740 0 0 0.2 0.2 {}
+T {4u/0.5u: on the rail side, so the node between it and MFP never floats above vdd5} 2260 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 970 0 0 {name=MFN2
 L=0.5
 W=4

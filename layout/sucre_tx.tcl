@@ -10,7 +10,7 @@ array set size {
     MBN  {200 0.5 20}
     MCP1 {2 0.5 1}  MCP2 {2 0.5 1}  MCN1 {2 0.5 1}  MCN2 {2 0.5 1}
     MDP1 {4 0.5 1}  MDP2 {2 0.5 1}  MDN1 {2 0.5 1}  MDN2 {2 0.5 1}
-    MGP  {4 0.5 1}  MGN  {1 1 1}  MGP2 {0.42 1 1}  MGN2 {4 0.5 1}
+    MGP  {0.42 1 1}  MGN  {1 1 1}  MGN2 {4 0.5 1}
     MFP  {4 0.5 1}  MFN  {4 0.5 1}  MFP2 {4 0.5 1}  MFN2 {4 0.5 1}
     MSP  {2 0.5 1}  MSN  {1 1 1}  MBS  {1 0.5 1}
     MWD  {2 0.5 1}
@@ -170,7 +170,7 @@ set logic {
     2 MDP1 MDN1
     3 MDP2 MDN2
     4 MGP  MGN
-    5 MGP2 MGN2
+    5 {}   MGN2
     6 MFP  MFN
     7 MFP2 MFN2
     8 MBP  {}
@@ -271,7 +271,7 @@ set gates {0 mbn_off 1 chg 2 dis 3 mbp_g 4 mbn_g_b 5 boot_b 6 mbn_g 7 mbs_g 8 mb
 # Left and right strip nets of each column. Supply strips also tie to their ring.
 set pstrips {
     0 {vdd5 mbp_g} 1 {mbp_g vdd5} 2 {vdd5 mbn_g_b} 3 {mbn_g_b vdd5}
-    4 {vdd5 mbn_g_up} 5 {mbn_g_up mbn_g} 6 {vdd5 mbn_off_up} 7 {mbn_off_up mbn_off}
+    4 {vdd5 mbn_g} 6 {mbn_off mbn_off_up} 7 {mbn_off_up vdd5}
     8 {vdd5 boot_b} 9 {vdd5 mbs_g}
 }
 set nstrips {
