@@ -126,7 +126,7 @@ T {100u/0.9u nf=10: 21 ohm of the hold path at ss_cold,
 its drain costs 2 % of the bootstrap on each edge} 160 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -20 0 0 {name=MBP
 L=0.5
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -145,7 +145,7 @@ N 780 -20 760 -20 {lab=mbp_g}
 C {devices/lab_pin.sym} 760 -20 0 0 {name=l_95 sig_type=std_logic lab=mbp_g}
 N 820 -20 840 -20 {lab=vdd5}
 C {devices/lab_pin.sym} 840 -20 0 1 {name=l_97 sig_type=std_logic lab=vdd5}
-T {4u/0.5u: small to limit the kick on boot_b at turn-off} 860 -80 0 0 0.2 0.2 {}
+T {2u/0.5u: small to limit the charge it leaves on boot_b at turn-off} 860 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -20 0 0 {name=MBN
 L=0.5
 W=200
@@ -434,12 +434,12 @@ C {devices/lab_pin.sym} 2660 500 0 0 {name=l_227 sig_type=std_logic lab=mbn_g}
 N 2720 500 2740 500 {lab=vss}
 C {devices/lab_pin.sym} 2740 500 0 1 {name=l_229 sig_type=std_logic lab=vss}
 T {4u/0.5u: low threshold, mbn_off rises once MBN is off} 2760 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -280 0 0 {name=CBB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -280 0 0 {name=CBB model=cap_mim_m3_1 W=28 L=16 MF=1 spiceprefix=X}
 N 3400 -310 3400 -330 {lab=boot_b}
 C {devices/lab_pin.sym} 3400 -330 0 1 {name=l_cbb_top sig_type=std_logic lab=boot_b}
 N 3400 -250 3400 -230 {lab=vss}
 C {devices/lab_pin.sym} 3400 -230 0 1 {name=l_cbb_bottom sig_type=std_logic lab=vss}
-T {16u x 16u, 0.5 pF: holds boot_b within the rails while it floats between the phases} 3460 -300 0 0 0.2 0.2 {}
+T {28u x 16u, 0.9 pF: holds boot_b within the rails while it floats between the phases, and halves the charge MBP leaves on it at turn-off} 3460 -300 0 0 0.2 0.2 {}
 T {Soft discharge} 0 700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 800 0 0 {name=MBS
 L=0.5
@@ -465,7 +465,7 @@ C {devices/lab_pin.sym} 140 800 0 1 {name=l_mbs_s sig_type=std_logic lab=vss}
 T {1u/0.5u: about 0.6 mA, so G falls at 0.2 to 0.4 V/ns while MT still holds the pin} 160 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 800 0 0 {name=MSP
 L=0.5
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -484,10 +484,10 @@ N 780 800 760 800 {lab=mbn_g_b}
 C {devices/lab_pin.sym} 760 800 0 0 {name=l_msp_g sig_type=std_logic lab=mbn_g_b}
 N 820 800 840 800 {lab=vdd5}
 C {devices/lab_pin.sym} 840 800 0 1 {name=l_msp_s sig_type=std_logic lab=vdd5}
-T {2u/0.5u: MBS on within a few ns} 860 740 0 0 0.2 0.2 {}
+T {1u/0.5u: MBS on within a few ns} 860 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 970 0 0 {name=MSN
-L=1
-W=1
+L=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -506,10 +506,10 @@ N 780 970 760 970 {lab=mbn_g_b}
 C {devices/lab_pin.sym} 760 970 0 0 {name=l_msn_g sig_type=std_logic lab=mbn_g_b}
 N 820 970 840 970 {lab=vss}
 C {devices/lab_pin.sym} 840 970 0 1 {name=l_msn_s sig_type=std_logic lab=vss}
-T {1u/1u} 860 910 0 0 0.2 0.2 {}
+T {2u/0.5u: holds mbs_g low against the edges of mbn_g_b} 860 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 970 0 0 {name=MGN2
 L=0.5
-W=4
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -528,10 +528,10 @@ N 1480 970 1460 970 {lab=boot_b}
 C {devices/lab_pin.sym} 1460 970 0 0 {name=l_mgn2_g sig_type=std_logic lab=boot_b}
 N 1520 970 1540 970 {lab=vss}
 C {devices/lab_pin.sym} 1540 970 0 1 {name=l_mgn2_s sig_type=std_logic lab=vss}
-T {4u/0.5u: overrides MGP until boot_b, and with it G, is below about 1 V} 1560 910 0 0 0.2 0.2 {}
+T {8u/0.5u: overrides MGP until boot_b, and with it G, is below about 1 V, and holds mbn_g at ground while boot_b steps down through MBN's gate-drain overlap} 1560 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 800 0 0 {name=MFP2
 L=0.5
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -550,10 +550,10 @@ N 2180 800 2160 800 {lab=mbs_g}
 C {devices/lab_pin.sym} 2160 800 0 0 {name=l_mfp2_g sig_type=std_logic lab=mbs_g}
 N 2220 800 2240 800 {lab=vdd5}
 C {devices/lab_pin.sym} 2240 800 0 1 {name=l_mfp2_s sig_type=std_logic lab=vdd5}
-T {4u/0.5u: on the rail side, so the node between it and MFP never floats above vdd5} 2260 740 0 0 0.2 0.2 {}
+T {2u/0.5u: on the rail side, so the node between it and MFP never floats above vdd5} 2260 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 970 0 0 {name=MFN2
 L=0.5
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -572,7 +572,7 @@ N 2180 970 2160 970 {lab=mbs_g}
 C {devices/lab_pin.sym} 2160 970 0 0 {name=l_mfn2_g sig_type=std_logic lab=mbs_g}
 N 2220 970 2240 970 {lab=vss}
 C {devices/lab_pin.sym} 2240 970 0 1 {name=l_mfn2_s sig_type=std_logic lab=vss}
-T {4u/0.5u} 2260 910 0 0 0.2 0.2 {}
+T {2u/0.5u: small, since mbs_g's edge kicks mbn_off through it} 2260 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 800 0 0 {name=MWD
 L=0.5
 W=2

@@ -6,17 +6,17 @@ array set size {
     MWT  {5   0.5 1}
     MWG  {10  0.5 1}
     MC   {100 0.9 10}
-    MBP  {4   0.5 1}
+    MBP  {2   0.5 1}
     MBN  {200 0.5 20}
     MCP1 {2 0.5 1}  MCP2 {2 0.5 1}  MCN1 {2 0.5 1}  MCN2 {2 0.5 1}
     MDP1 {4 0.5 1}  MDP2 {2 0.5 1}  MDN1 {2 0.5 1}  MDN2 {2 0.5 1}
-    MGP  {0.42 1 1}  MGN  {1 1 1}  MGN2 {4 0.5 1}
-    MFP  {4 0.5 1}  MFN  {4 0.5 1}  MFP2 {4 0.5 1}  MFN2 {4 0.5 1}
-    MSP  {2 0.5 1}  MSN  {1 1 1}  MBS  {1 0.5 1}
+    MGP  {0.42 1 1}  MGN  {1 1 1}  MGN2 {8 0.5 1}
+    MFP  {4 0.5 1}  MFN  {4 0.5 1}  MFP2 {2 0.5 1}  MFN2 {2 0.5 1}
+    MSP  {1 0.5 1}  MSN  {2 0.5 1}  MBS  {1 0.5 1}
     MWD  {2 0.5 1}
 }
 set cap_main 15.5  ;# CB1 to CB4, square
-set cap_boot 16.0  ;# CBB, square
+set cap_boot {28.0 16.0}  ;# CBB, width and height
 
 set cell_w 73.5
 set cell_h 42.0
@@ -46,10 +46,11 @@ proc mos {name type cx cy args} {
 # MIM placed by the lower-left corner of its capm. The generator puts the bottom-plate
 # contact strip on the right, 0.73 um off centre; mirror puts it on the left.
 proc mim {name side x y {mirror 0}} {
-    set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
+    lassign [concat $side $side] side height
+    set g [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $height]
     set off [expr {$mirror ? -0.73 : 0.73}]
     set cx [expr {$x + $side/2.0 + $off}]
-    set cy [expr {$y + $side/2.0}]
+    set cy [expr {$y + $height/2.0}]
     getcell $g [expr {$mirror ? "h" : "0"}] child 0 0 parent [u $cx] [u $cy]
     identify [string tolower $name]
 }
@@ -258,15 +259,15 @@ rect metal1 49.0 [expr {$yA+5.8}] 52.0 $cell_h
 via1 49.5 [expr {$yA+6.6}]
 via1 51.5 [expr {$yA+6.6}]
 rect metal1 [expr {[gate MBN $xMBN 0]-0.23}] [expr {$yA-5.5}] [expr {[gate MBN $xMBN 19]+1.2}] [expr {$yA-5.16}]
-rect metal2 54.2 24.7 54.8 [expr {$yA-0.6}]
+rect metal2 54.2 25.3 54.8 [expr {$yA-0.6}]
 
 # Logic tracks: middle channel for gates, top and bottom channels for drains.
 # mbp_g is held only by 2 um devices, so its tracks sit at the edge of each channel, beside
 # vdd5, chg or an empty slot, away from the nets that switch while it holds.
-set mid  {mbp_g 12.0 chg 12.45 dis 12.9 mbn_off 13.35 mbn_g_b 13.8 mbn_g 14.25 boot_b 14.7 mbs_g 15.15}
-set top  {mbp_g 21.7 vdd5 22.3 mbn_g_b 22.9 mbn_g 23.5 mbn_off 24.1 boot_b 24.7 mbs_g 25.3}
-set bot  {mbp_g 3.7 mbn_g_b 4.9 mbn_g 5.5 mbn_off 6.1 mbs_g 6.7 boot_b 7.3}
-set vert {mbn_g_b 69.15 mbn_g 69.75 mbn_off 70.35 mbs_g 70.95 boot_b 71.55 mbp_g 72.45 chg 31.15 dis 35.15}
+set mid  {mbp_g 12.0 chg 12.45 mbn_off 12.9 mbn_g_b 13.35 dis 13.8 mbn_g 14.25 mbs_g 14.7 boot_b 15.15}
+set top  {mbp_g 21.7 vdd5 22.3 mbn_g 22.9 mbs_g 23.5 mbn_g_b 24.1 mbn_off 24.7 boot_b 25.3}
+set bot  {mbp_g 3.7 mbn_g_b 4.9 mbn_off 5.5 boot_b 6.1 mbs_g 6.7 mbn_g 7.3}
+set vert {mbn_g_b 69.15 mbn_off 69.75 boot_b 70.35 mbs_g 70.95 mbn_g 71.55 mbp_g 72.45 chg 31.15 dis 35.15}
 set gates {0 mbn_off 1 chg 2 dis 3 mbp_g 4 mbn_g_b 5 boot_b 6 mbn_g 7 mbs_g 8 mbp_g 9 mbn_g_b 10 mbs_g}
 # Left and right strip nets of each column. Supply strips also tie to their ring.
 set pstrips {
@@ -433,11 +434,11 @@ via3 40.15 36.95
 # CBB: vss plate onto the bottom vss track, boot_b top plate onto its track
 rect metal3 40.8 2.7 58.66 4.0
 rect via2 42.0 2.91 56.0 3.19
-rect metal4 47.0 19.0 48.0 25.3
-track metal2 24.7 47.0 [expr {$c(8)+0.7}]
-rect metal3 46.9 24.3 48.1 25.3
-via2 47.2 24.85
-via3 47.7 24.9
+rect metal4 47.0 19.0 48.0 25.9
+track metal2 25.3 47.0 [expr {$c(8)+0.7}]
+rect metal3 46.9 24.9 48.1 25.9
+via2 47.2 25.45
+via3 47.7 25.5
 
 # Substrate ring
 tapring mvpsubdiff mvpsubdiffcont 0 0 $cell_w $cell_h {b t l r}
