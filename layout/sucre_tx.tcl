@@ -263,11 +263,13 @@ rect metal2 54.2 25.3 54.8 [expr {$yA-0.6}]
 
 # Logic tracks: middle channel for gates, top and bottom channels for drains.
 # mbp_g is held only by 2 um devices, so its tracks sit at the edge of each channel, beside
-# vdd5, chg or an empty slot, away from the nets that switch while it holds.
-set mid  {mbp_g 12.0 chg 12.45 mbn_off 12.9 mbn_g_b 13.35 dis 13.8 mbn_g 14.25 mbs_g 14.7 boot_b 15.15}
-set top  {mbp_g 21.7 vdd5 22.3 mbn_g 22.9 mbs_g 23.5 mbn_g_b 24.1 mbn_off 24.7 boot_b 25.3}
-set bot  {mbp_g 3.7 mbn_g_b 4.9 mbn_off 5.5 boot_b 6.1 mbs_g 6.7 mbn_g 7.3}
-set vert {mbn_g_b 69.15 mbn_off 69.75 boot_b 70.35 mbs_g 70.95 mbn_g 71.55 mbp_g 72.45 chg 31.15 dis 35.15}
+# vdd5, chg or an empty slot, away from the nets that switch while it holds. mbn_g_b runs
+# between mbs_g and mbn_g, which move after it and the other way, and never beside mbn_off,
+# which follows it in the same direction. MGN2's gate bar goes up to boot_b's top track.
+set mid  {mbp_g 12.0 chg 12.55 mbn_off 13.1 dis 13.65 mbs_g 14.2 mbn_g_b 14.75 mbn_g 15.3}
+set top  {mbp_g 21.7 vdd5 22.3 mbn_off 22.9 mbs_g 23.5 mbn_g_b 24.1 mbn_g 24.7 boot_b 25.3}
+set bot  {mbp_g 3.7 mbn_off 4.9 boot_b 5.5 mbs_g 6.1 mbn_g_b 6.7 mbn_g 7.3}
+set vert {mbn_off 69.15 boot_b 69.75 mbs_g 70.35 mbn_g_b 70.95 mbn_g 71.55 mbp_g 72.45 chg 31.15 dis 35.15}
 set gates {0 mbn_off 1 chg 2 dis 3 mbp_g 4 mbn_g_b 5 boot_b 6 mbn_g 7 mbs_g 8 mbp_g 9 mbn_g_b 10 mbs_g}
 # Left and right strip nets of each column. Supply strips also tie to their ring.
 set pstrips {
@@ -288,6 +290,12 @@ proc strip_dx {name} {
 
 # Gate bars and their via to the middle tracks
 foreach {k net} $gates {
+    if {![dict exists $mid $net]} {
+        set ytr [dict get $top $net]
+        rect metal1 [expr {$c($k)-0.23}] [expr {$yNd + 0.16}] [expr {$c($k)+0.23}] [expr {$ytr+0.3}]
+        via1 $c($k) [expr {$ytr+0.15}]
+        continue
+    }
     set ytr [dict get $mid $net]
     set ybot [expr {[lindex $logic [expr {$k*3 + 2}]] eq "" ? $ytr - 0.1 : $yNd + 0.16}]
     rect metal1 [expr {$c($k)-0.23}] $ybot [expr {$c($k)+0.23}] [expr {$yPd-0.205}]
