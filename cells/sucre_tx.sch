@@ -465,7 +465,7 @@ C {devices/lab_pin.sym} 140 800 0 1 {name=l_mbs_s sig_type=std_logic lab=vss}
 T {1u/0.5u: about 0.6 mA, so G falls at 0.2 to 0.4 V/ns while MT still holds the pin} 160 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 800 0 0 {name=MSP
 L=0.5
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -484,7 +484,7 @@ N 780 800 760 800 {lab=mbn_g_b}
 C {devices/lab_pin.sym} 760 800 0 0 {name=l_msp_g sig_type=std_logic lab=mbn_g_b}
 N 820 800 840 800 {lab=vdd5}
 C {devices/lab_pin.sym} 840 800 0 1 {name=l_msp_s sig_type=std_logic lab=vdd5}
-T {1u/0.5u: MBS on within a few ns} 860 740 0 0 0.2 0.2 {}
+T {2u/0.5u: holds mbs_g at vdd5 against the rise of mbn_g_b at the entry} 860 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 970 0 0 {name=MSN
 L=0.5
 W=2

@@ -12,7 +12,7 @@ array set size {
     MDP1 {4 0.5 1}  MDP2 {2 0.5 1}  MDN1 {2 0.5 1}  MDN2 {2 0.5 1}
     MGP  {0.42 1 1}  MGN  {1 1 1}  MGN2 {8 0.5 1}
     MFP  {4 0.5 1}  MFN  {4 0.5 1}  MFP2 {2 0.5 1}  MFN2 {2 0.5 1}
-    MSP  {1 0.5 1}  MSN  {2 0.5 1}  MBS  {1 0.5 1}
+    MSP  {2 0.5 1}  MSN  {2 0.5 1}  MBS  {1 0.5 1}
     MWD  {2 0.5 1}
 }
 set cap_main 15.5  ;# CB1 to CB4, square
@@ -259,17 +259,17 @@ rect metal1 49.0 [expr {$yA+5.8}] 52.0 $cell_h
 via1 49.5 [expr {$yA+6.6}]
 via1 51.5 [expr {$yA+6.6}]
 rect metal1 [expr {[gate MBN $xMBN 0]-0.23}] [expr {$yA-5.5}] [expr {[gate MBN $xMBN 19]+1.2}] [expr {$yA-5.16}]
-rect metal2 54.2 25.3 54.8 [expr {$yA-0.6}]
+rect metal2 54.2 24.7 54.8 [expr {$yA-0.6}]
 
 # Logic tracks: middle channel for gates, top and bottom channels for drains.
 # mbp_g is held only by 2 um devices, so its tracks sit at the edge of each channel, beside
-# vdd5, chg or an empty slot, away from the nets that switch while it holds. mbn_g_b runs
-# between mbs_g and mbn_g, which move after it and the other way, and never beside mbn_off,
-# which follows it in the same direction. MGN2's gate bar goes up to boot_b's top track.
-set mid  {mbp_g 12.0 chg 12.55 mbn_off 13.1 dis 13.65 mbs_g 14.2 mbn_g_b 14.75 mbn_g 15.3}
-set top  {mbp_g 21.7 vdd5 22.3 mbn_off 22.9 mbs_g 23.5 mbn_g_b 24.1 mbn_g 24.7 boot_b 25.3}
-set bot  {mbp_g 3.7 mbn_off 4.9 boot_b 5.5 mbs_g 6.1 mbn_g_b 6.7 mbn_g 7.3}
-set vert {mbn_off 69.15 boot_b 69.75 mbs_g 70.35 mbn_g_b 70.95 mbn_g 71.55 mbp_g 72.45 chg 31.15 dis 35.15}
+# vdd5, chg or an empty slot, away from the nets that switch while it holds. mbs_g takes the
+# free edge of each channel, away from mbn_g_b, whose edges would lift or sink it just before it
+# follows. MGN2's gate bar goes straight up to boot_b's top track.
+set mid  {mbp_g 12.0 chg 12.6 dis 13.2 mbn_off 13.8 mbn_g_b 14.4 mbn_g 15.0 mbs_g 15.6}
+set top  {mbp_g 21.7 vdd5 22.3 mbn_g_b 22.9 mbn_g 23.5 mbn_off 24.1 boot_b 24.7 mbs_g 25.3}
+set bot  {mbp_g 3.7 mbn_g_b 4.9 mbn_g 5.5 mbn_off 6.1 boot_b 6.7 mbs_g 7.3}
+set vert {mbn_g_b 69.15 mbn_g 69.75 mbn_off 70.35 boot_b 70.95 mbs_g 71.55 mbp_g 72.45 chg 31.15 dis 35.15}
 set gates {0 mbn_off 1 chg 2 dis 3 mbp_g 4 mbn_g_b 5 boot_b 6 mbn_g 7 mbs_g 8 mbp_g 9 mbn_g_b 10 mbs_g}
 # Left and right strip nets of each column. Supply strips also tie to their ring.
 set pstrips {
@@ -442,11 +442,11 @@ via3 40.15 36.95
 # CBB: vss plate onto the bottom vss track, boot_b top plate onto its track
 rect metal3 40.8 2.7 58.66 4.0
 rect via2 42.0 2.91 56.0 3.19
-rect metal4 47.0 19.0 48.0 25.9
-track metal2 25.3 47.0 [expr {$c(8)+0.7}]
-rect metal3 46.9 24.9 48.1 25.9
-via2 47.2 25.45
-via3 47.7 25.5
+rect metal4 47.0 19.0 48.0 25.3
+track metal2 24.7 47.0 [expr {$c(8)+0.7}]
+rect metal3 46.9 24.3 48.1 25.3
+via2 47.2 24.85
+via3 47.7 24.9
 
 # Substrate ring
 tapring mvpsubdiff mvpsubdiffcont 0 0 $cell_w $cell_h {b t l r}
