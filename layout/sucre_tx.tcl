@@ -259,17 +259,18 @@ rect metal1 49.0 [expr {$yA+5.8}] 52.0 $cell_h
 via1 49.5 [expr {$yA+6.6}]
 via1 51.5 [expr {$yA+6.6}]
 rect metal1 [expr {[gate MBN $xMBN 0]-0.23}] [expr {$yA-5.5}] [expr {[gate MBN $xMBN 19]+1.2}] [expr {$yA-5.16}]
-rect metal2 54.2 24.7 54.8 [expr {$yA-0.6}]
+rect metal2 54.2 25.3 54.8 [expr {$yA-0.6}]
 
 # Logic tracks: middle channel for gates, top and bottom channels for drains.
 # mbp_g is held only by 2 um devices, so its tracks sit at the edge of each channel, beside
-# vdd5, chg or an empty slot, away from the nets that switch while it holds. mbs_g takes the
-# free edge of each channel, away from mbn_g_b, whose edges would lift or sink it just before it
-# follows. MGN2's gate bar goes straight up to boot_b's top track.
-set mid  {mbp_g 12.0 chg 12.6 dis 13.2 mbn_off 13.8 mbn_g_b 14.4 mbn_g 15.0 mbs_g 15.6}
-set top  {mbp_g 21.7 vdd5 22.3 mbn_g_b 22.9 mbn_g 23.5 mbn_off 24.1 boot_b 24.7 mbs_g 25.3}
-set bot  {mbp_g 3.7 mbn_g_b 4.9 mbn_g 5.5 mbn_off 6.1 boot_b 6.7 mbs_g 7.3}
-set vert {mbn_g_b 69.15 mbn_g 69.75 mbn_off 70.35 boot_b 70.95 mbs_g 71.55 mbp_g 72.45 chg 31.15 dis 35.15}
+# vdd5, chg or an empty slot, away from the nets that switch while it holds. mbn_g_b runs beside
+# vdd5 or an empty slot: every other net of the drive moves just after it, and mbn_g, held only
+# by the weak MGP while boot_b is low, went 0.2 V below ground beside it. MGN2's gate bar goes
+# straight up to boot_b's top track.
+set mid  {mbp_g 12.0 chg 12.45 dis 12.9 mbn_off 13.35 mbn_g_b 14.25 mbn_g 15.15 mbs_g 15.6}
+set top  {mbp_g 21.7 vdd5 22.3 mbn_g_b 22.9 mbn_off 24.1 mbn_g 24.7 boot_b 25.3 mbs_g 25.9}
+set bot  {mbp_g 3.7 mbn_g_b 4.9 mbn_off 6.1 mbn_g 6.7 boot_b 7.3 mbs_g 7.9}
+set vert {mbn_g_b 69.1 mbn_off 70.2 mbn_g 70.75 boot_b 71.3 mbs_g 71.85 mbp_g 72.75 chg 31.15 dis 35.15}
 set gates {0 mbn_off 1 chg 2 dis 3 mbp_g 4 mbn_g_b 5 boot_b 6 mbn_g 7 mbs_g 8 mbp_g 9 mbn_g_b 10 mbs_g}
 # Left and right strip nets of each column. Supply strips also tie to their ring.
 set pstrips {
@@ -442,11 +443,11 @@ via3 40.15 36.95
 # CBB: vss plate onto the bottom vss track, boot_b top plate onto its track
 rect metal3 40.8 2.7 58.66 4.0
 rect via2 42.0 2.91 56.0 3.19
-rect metal4 47.0 19.0 48.0 25.3
-track metal2 24.7 47.0 [expr {$c(8)+0.7}]
-rect metal3 46.9 24.3 48.1 25.3
-via2 47.2 24.85
-via3 47.7 24.9
+rect metal4 47.0 19.0 48.0 25.9
+track metal2 25.3 47.0 [expr {$c(8)+0.7}]
+rect metal3 46.9 24.9 48.1 25.9
+via2 47.2 25.45
+via3 47.7 25.5
 
 # Substrate ring
 tapring mvpsubdiff mvpsubdiffcont 0 0 $cell_w $cell_h {b t l r}
