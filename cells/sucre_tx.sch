@@ -348,7 +348,7 @@ C {devices/lab_pin.sym} 1440 500 0 1 {name=l_189 sig_type=std_logic lab=vss}
 T {2u/0.5u} 1460 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 330 0 0 {name=MGP
 L=1
-W=0.42
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -367,7 +367,7 @@ N 1880 330 1860 330 {lab=mbn_g_b}
 C {devices/lab_pin.sym} 1860 330 0 0 {name=l_197 sig_type=std_logic lab=mbn_g_b}
 N 1920 330 1940 330 {lab=vdd5}
 C {devices/lab_pin.sym} 1940 330 0 1 {name=l_199 sig_type=std_logic lab=vdd5}
-T {0.42u/1u: weak, so that MGN2 overrides it while boot_b is high} 1960 270 0 0 0.2 0.2 {}
+T {1u/1u: weak, so that MGN2 overrides it while boot_b is high, yet holds mbn_g against the fall of mbn_g_b when boot_b is already low} 1960 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 500 0 0 {name=MGN
 L=1
 W=1
