@@ -80,9 +80,11 @@ there is one.
      - The SkyWater SKY130 device details, section "5.0V native NMOS FET", give the range of
        the models as VDS 0 to 5.5 V, VGS 0 to 5.5 V and VBS +0.3 to -5.5 V. The drain-to-body
        voltage is VDS plus the magnitude of VBS, so the system bench prints both. VDS stays
-       inside (4.91 V at ff_hot). VBS reaches -5.60 V at ff_hot during a reset in transmit,
-       when MBN's gate lifts the floating boot_b about 0.1 V above vdd5, so the case stays on
-       the pending list with that figure.
+       inside (4.91 V at ff_hot). VBS reached -5.60 V at ff_hot during a reset in transmit,
+       when MBN's gate lifted the floating boot_b about 0.1 V above vdd5. With the soft
+       discharge MBN's gate rises only once boot_b is low, and VBS is now -5.51 V at ff_hot,
+       from the charge MBP leaves on boot_b and from G's edges through MC while MBP holds it.
+       The case stays on the pending list with that figure.
      - ``system.charger_vds_v`` and ``system.charger_vbs_v``
    * - DR10
      - The off-isolation spike is tens of microvolts and sits near ngspice's default
@@ -159,4 +161,22 @@ there is one.
      - minor
      - Each pulser side now pulses alone, and both outputs are read against all four edges.
      - ``spike.peak_mv``. A known-answer test has rxn moving on txp's edges only.
-
+   * - R7
+     - At count 3 of every exit, MBN and MC discharged G in about 0.2 ns, and CB kicked both
+       PMUT pins to about -0.42 V and both PW nodes to -0.45 V for about 160 ns, which
+       forward-biases their n+ diffusions to the substrate.
+     - serious
+     - A small current-limited pull-down (MBS) discharges G at 0.3 to 0.5 V/ns while MT keeps
+       the pin on the idle pulser. MBN is held off until boot_b, and with it G, is below about
+       1 V, which also covers a reset in transmit, and MWD grounds PW when MBN turns on.
+     - ``system.pin_undershoot_v``, own row pin_undershoot (at least -0.3 V at every corner)
+   * - R8
+     - The dips of G below ground put MC's gate-source voltage at 5.545 V at ff_hot, beyond the
+       native device's 0 to 5.5 V.
+     - minor, open
+     - The system bench prints ``charger_vgs_v``, taken from the lower of G and boot_b. The
+       deepest dip is at the entry, when MBN turns off (40 mV at ff_hot). G also dips a few
+       millivolts whenever the PMUT pin is pulled down while G is held at ground, so the
+       figure stays above 5.5 V at ff_hot while MC's gate sits at vdd5. It is on the pending
+       list.
+     - ``system.charger_vgs_v``

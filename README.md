@@ -72,8 +72,12 @@ SIGNOFF PASS for both configurations.
 | Sequencer flow: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 3.85 ns, 0.10 ns |
 
 The oxide figure at ff_hot leaves 19 mV to its row, on the NAND that drives MBP, and MC's
-body-source voltage passes its model range by 0.1 V at a reset in transmit. The design
-failures tell how the first came about, and the pending list keeps the second. Runs at the
+body-source voltage passes its model range by 0.1 V at a reset in transmit. Since that run, G
+is discharged softly on the way out of transmit, which keeps the PMUT pins and the TX wells
+above -0.3 V (the project's own pin_undershoot row). The oxide figure is then 5.583 V at
+ff_hot, and MC passes its model range by 12 mV in VBS and by 42 mV in VGS (see the datasheet's
+section on the exit). The design failures tell how the oxide margin came about, and the
+pending list keeps MC's case. Runs at the
 crossings of the supply, temperature and passive ranges are in `doc/crossings.md`.
 
 ## Layout

@@ -179,3 +179,61 @@ narrow fingers left the PMUT strips unconnected. A failed measurement is a crash
 
 **Fix.** The planted slip keeps the finger width and draws two fingers instead of ten, which
 the script's wiring follows. It passes DRC and LVS, and the on-voltage reaches 0.42 V at tt.
+
+## The exit kicks the PMUT pins and the wells below ground
+
+**Seen.** System bench on the extracted core (`signoff sim signoff/sucre.toml system --corner
+CORNER --samples 0`, at def19fb): at count 3 of every exit both PMUT pins went to about -0.42 V
+and both PW nodes to -0.45 V, and stayed there for about 160 ns until count 1 grounded them
+(system.pin_undershoot_v -0.461 V at tt, -0.462 V at ss_cold, -0.455 V at ff_hot). Every n+
+diffusion on the pin and on PW is then forward-biased to the substrate, which the reference
+paper avoids in p-substrate processes ("A High-Voltage Differential SPDT T/R Switch for
+Ultrasound Systems", Section III-A).
+
+**Cause.** MBN pulls boot_b, and through MC the gate node G, from about 4.5 V to ground in
+about 0.2 ns. MT needs about 1.5 ns to pass the pin's share of that edge to the idle pulser, so
+almost the whole fall of G couples through CB onto the floating pin.
+
+**Fix.** A small current-limited device (MBS, 1u/0.5u) now starts the discharge alone, so G
+falls at 0.3 to 0.5 V/ns and MT keeps the pin on the idle pulser until G is near its threshold.
+MBN's gate is released only once boot_b, and with it G, is below about 1 V (MGN2, gated by
+boot_b, overrides a weak MGP), which also covers a reset in transmit, when chg, dis and
+well_rx change at once. The interlock now waits for both pull-downs to be off before MBP may
+turn on.
+
+## PW kicked below ground after MWT turns off
+
+**Seen.** The first soft discharge, on a short deck of the core at ss_cold (schematic, run
+outside the project), kept the pin at -0.13 V but left PW at -0.31 V for the 80 ns until
+count 2.
+
+**Cause.** MWT ties PW to the pin only while G is a threshold above the pin. When MBN took G
+down its last volt, PW was floating, and MT's gate coupled that step onto it.
+
+**Fix.** MWD (2u/0.5u, gate mbn_g) ties PW to ground at the moment MBN turns on, before the last
+step of G. On the same deck PW now stays above -0.10 V at the exit. At the entry MWD holds PW
+through count 3 and lets it go at count 4, which also halves the kick of MWG's release.
+
+## Inner nodes of the new boot_b drive beyond the rails
+
+**Seen.** System bench at ff_hot on the extracted core with the soft discharge (26beebb): 5.729 V
+gate-source on the series PMOS of mbn_g's first drive, whose inner node rose 0.23 V above vdd5
+at the entry. With that node gone (48dd237), 5.764 V at the start of the run and 5.61 V at every
+exit, because mbn_g dipped 0.11 V below ground. With the dip fixed (5d647fa), 5.691 V on MGP,
+because mbn_g_b went 0.19 V below ground at the reset. With the tracks reordered (a2880de),
+5.709 V, because mbn_g went 0.21 V below ground when dis rose while boot_b was already low (the
+start of the run, and a reset at count 4 of an entry).
+
+**Cause.** A floating node between two series PMOS took the edge of mbn_g_b through MGP's
+overlap. mbn_g, held low only by the boot_b-gated MGN2, took boot_b's first step through MBN's
+200 um of gate-drain overlap. The middle tracks of the logic had to go to 0.45 um pitch for
+the new nets, and mbn_g_b then ran beside mbn_off on every channel, which falls right after it
+at the exit and the reset. Beside mbn_g, its fall kicked mbn_g down whenever boot_b was already
+low, since only the weak MGP drives mbn_g then.
+
+**Fix.** MBN's gate drive is a ratioed pair (weak MGP against MGN2) with no inner node, and
+MFP2 of the interlock sits on the rail side. MGN2 went to 8 um, CBB to 0.9 pF (28u x 16u),
+which also halves the charge MBP leaves on boot_b at its turn-off, and MBP to 2 um. The tracks
+run mbn_g_b beside vdd5 or an empty slot in every channel, and MGN2's gate goes straight up to
+boot_b's top track, so the middle channel has room for the gaps. MGP went to 1u/1u, which
+still lets MGN2 win while boot_b is high.
