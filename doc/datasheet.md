@@ -148,7 +148,37 @@ Other figures of the same run, which no row bounds:
 
 MC's body-source voltage passes the -5.5 V edge of its model's range at ff_hot by about 0.1 V,
 at a reset in transmit, and it stays on the pending list. The oxide figure at ff_hot leaves
-19 mV to its row (see the design failures).
+19 mV to its row (see the design failures). The soft discharge below changed both.
+
+### Exit from transmit
+
+On the way out of transmit, G is discharged softly, so that the PMUT pins and the TX wells
+stay near ground. At count 3 a small current-limited device (MBS) pulls boot_b, and through
+MC the gate node G, down at 0.3 to 0.5 V/ns while MT still ties each pin to the idle pulser.
+The big MBN, which holds G at ground in receive, is released only once boot_b is below about
+1 V, and MWD then ties PW to ground for the last volt of G. A reset in transmit takes the same
+path, since the release waits for boot_b itself and not for a step of the sequencer.
+
+The figures below are from `signoff sim signoff/sucre.toml system --corner CORNER --samples 0`
+on the extracted core, before the change (commit def19fb, measured with the system bench of
+6343023) and after it (commit 018d843). The pin undershoot row is the project's own and holds
+at least -0.3 V at every corner.
+
+| Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| system.pin_undershoot_v | -0.461 V | -0.194 V | -0.462 V | -0.198 V | -0.455 V | -0.188 V |
+| system.g_dip_mv | 44.7 mV | 41.1 mV | 42.3 mV | 38.8 mV | 44.7 mV | 41.7 mV |
+| system.boot_vgs_v | 4.316 V | 4.315 V | 3.831 V | 3.830 V | 4.833 V | 4.832 V |
+| system.oxide_v | 5.078 V | 5.073 V | 4.581 V | 4.586 V | 5.581 V | 5.583 V |
+| system.charger_vds_v | 4.379 V | 4.379 V | 3.889 V | 3.889 V | 4.908 V | 4.907 V |
+| system.charger_vbs_v | -5.098 V | -5.011 V | -4.595 V | -4.510 V | -5.597 V | -5.512 V |
+| system.charger_vgs_v | 5.045 V | 5.041 V | 4.543 V | 4.539 V | 5.545 V | 5.542 V |
+
+The worst pin figure after the change is the PMUT's own ring-down after the third exit of the
+run, which carries on while the pin floats between counts 3 and 1. The oxide figure at ff_hot
+sits on the interlock's mbn_off at a reset in transmit (MCN2), 17 mV under its row. MC still
+passes both edges of its model's range at ff_hot, by 12 mV in VBS and by 42 mV in VGS, and it
+stays on the pending list.
 
 ## Noise
 
