@@ -462,7 +462,7 @@ N 80 800 60 800 {lab=mbs_g}
 C {devices/lab_pin.sym} 60 800 0 0 {name=l_mbs_g sig_type=std_logic lab=mbs_g}
 N 120 800 140 800 {lab=vss}
 C {devices/lab_pin.sym} 140 800 0 1 {name=l_mbs_s sig_type=std_logic lab=vss}
-T {1u/0.5u: about 0.6 mA, so G falls at 0.2 to 0.4 V/ns while MT still holds the pin} 160 740 0 0 0.2 0.2 {}
+T {1u/0.5u: about 0.6 mA, so G falls at 0.13 to 0.19 V/ns while MT still holds the pin} 160 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 800 0 0 {name=MSP
 L=0.5
 W=2

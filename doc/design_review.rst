@@ -166,7 +166,7 @@ there is one.
        PMUT pins to about -0.42 V and both PW nodes to -0.45 V for about 160 ns, which
        forward-biases their n+ diffusions to the substrate.
      - serious
-     - A small current-limited pull-down (MBS) discharges G at 0.3 to 0.5 V/ns while MT keeps
+     - A small current-limited pull-down (MBS) discharges G at 0.13 to 0.19 V/ns while MT keeps
        the pin on the idle pulser. MBN is held off until boot_b, and with it G, is below about
        1 V, which also covers a reset in transmit, and MWD grounds PW when MBN turns on.
      - ``system.pin_undershoot_v``, own row pin_undershoot (at least -0.3 V at every corner)

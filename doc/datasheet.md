@@ -154,7 +154,7 @@ at a reset in transmit, and it stays on the pending list. The oxide figure at ff
 
 On the way out of transmit, G is discharged softly, so that the PMUT pins and the TX wells
 stay near ground. At count 3 a small current-limited device (MBS) pulls boot_b, and through
-MC the gate node G, down at 0.3 to 0.5 V/ns while MT still ties each pin to the idle pulser.
+MC the gate node G, down at 0.13 to 0.19 V/ns while MT still ties each pin to the idle pulser.
 The big MBN, which holds G at ground in receive, is released only once boot_b is below about
 1 V, and MWD then ties PW to ground for the last volt of G. A reset in transmit takes the same
 path, since the release waits for boot_b itself and not for a step of the sequencer.

@@ -195,7 +195,7 @@ about 0.2 ns. MT needs about 1.5 ns to pass the pin's share of that edge to the 
 almost the whole fall of G couples through CB onto the floating pin.
 
 **Fix.** A small current-limited device (MBS, 1u/0.5u) now starts the discharge alone, so G
-falls at 0.3 to 0.5 V/ns and MT keeps the pin on the idle pulser until G is near its threshold.
+falls at 0.13 to 0.19 V/ns and MT keeps the pin on the idle pulser until G is near its threshold.
 MBN's gate is released only once boot_b, and with it G, is below about 1 V (MGN2, gated by
 boot_b, overrides a weak MGP), which also covers a reset in transmit, when chg, dis and
 well_rx change at once. The interlock now waits for both pull-downs to be off before MBP may
