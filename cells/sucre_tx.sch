@@ -126,7 +126,7 @@ T {100u/0.9u nf=10: 21 ohm of the hold path at ss_cold,
 its drain costs 2 % of the bootstrap on each edge} 160 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -20 0 0 {name=MBP
 L=0.5
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -145,7 +145,7 @@ N 780 -20 760 -20 {lab=mbp_g}
 C {devices/lab_pin.sym} 760 -20 0 0 {name=l_95 sig_type=std_logic lab=mbp_g}
 N 820 -20 840 -20 {lab=vdd5}
 C {devices/lab_pin.sym} 840 -20 0 1 {name=l_97 sig_type=std_logic lab=vdd5}
-T {4u/0.5u: small to limit the kick on boot_b at turn-off} 860 -80 0 0 0.2 0.2 {}
+T {2u/0.5u: small to limit the charge it leaves on boot_b at turn-off} 860 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -20 0 0 {name=MBN
 L=0.5
 W=200
@@ -347,8 +347,8 @@ N 1420 500 1440 500 {lab=vss}
 C {devices/lab_pin.sym} 1440 500 0 1 {name=l_189 sig_type=std_logic lab=vss}
 T {2u/0.5u} 1460 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 330 0 0 {name=MGP
-L=0.5
-W=4
+L=1
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -367,7 +367,7 @@ N 1880 330 1860 330 {lab=mbn_g_b}
 C {devices/lab_pin.sym} 1860 330 0 0 {name=l_197 sig_type=std_logic lab=mbn_g_b}
 N 1920 330 1940 330 {lab=vdd5}
 C {devices/lab_pin.sym} 1940 330 0 1 {name=l_199 sig_type=std_logic lab=vdd5}
-T {4u/0.5u: MBN on within a few ns} 1960 270 0 0 0.2 0.2 {}
+T {1u/1u: weak, so that MGN2 overrides it while boot_b is high, yet holds mbn_g against the fall of mbn_g_b when boot_b is already low} 1960 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 500 0 0 {name=MGN
 L=1
 W=1
@@ -405,8 +405,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 2720 360 2720 380 {lab=mbn_off}
 C {devices/lab_pin.sym} 2720 380 0 1 {name=l_213 sig_type=std_logic lab=mbn_off}
-N 2720 300 2720 280 {lab=vdd5}
-C {devices/lab_pin.sym} 2720 280 0 1 {name=l_215 sig_type=std_logic lab=vdd5}
+N 2720 300 2720 280 {lab=mbn_off_up}
+C {devices/lab_pin.sym} 2720 280 0 1 {name=l_215 sig_type=std_logic lab=mbn_off_up}
 N 2680 330 2660 330 {lab=mbn_g}
 C {devices/lab_pin.sym} 2660 330 0 0 {name=l_217 sig_type=std_logic lab=mbn_g}
 N 2720 330 2740 330 {lab=vdd5}
@@ -434,9 +434,164 @@ C {devices/lab_pin.sym} 2660 500 0 0 {name=l_227 sig_type=std_logic lab=mbn_g}
 N 2720 500 2740 500 {lab=vss}
 C {devices/lab_pin.sym} 2740 500 0 1 {name=l_229 sig_type=std_logic lab=vss}
 T {4u/0.5u: low threshold, mbn_off rises once MBN is off} 2760 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -280 0 0 {name=CBB model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 -280 0 0 {name=CBB model=cap_mim_m3_1 W=28 L=16 MF=1 spiceprefix=X}
 N 3400 -310 3400 -330 {lab=boot_b}
 C {devices/lab_pin.sym} 3400 -330 0 1 {name=l_cbb_top sig_type=std_logic lab=boot_b}
 N 3400 -250 3400 -230 {lab=vss}
 C {devices/lab_pin.sym} 3400 -230 0 1 {name=l_cbb_bottom sig_type=std_logic lab=vss}
-T {16u x 16u, 0.5 pF: holds boot_b within the rails while it floats between the phases} 3460 -300 0 0 0.2 0.2 {}
+T {28u x 16u, 0.9 pF: holds boot_b within the rails while it floats between the phases, and halves the charge MBP leaves on it at turn-off} 3460 -300 0 0 0.2 0.2 {}
+T {Soft discharge} 0 700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 800 0 0 {name=MBS
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 120 770 120 750 {lab=boot_b}
+C {devices/lab_pin.sym} 120 750 0 1 {name=l_mbs_t sig_type=std_logic lab=boot_b}
+N 120 830 120 850 {lab=vss}
+C {devices/lab_pin.sym} 120 850 0 1 {name=l_mbs_b sig_type=std_logic lab=vss}
+N 80 800 60 800 {lab=mbs_g}
+C {devices/lab_pin.sym} 60 800 0 0 {name=l_mbs_g sig_type=std_logic lab=mbs_g}
+N 120 800 140 800 {lab=vss}
+C {devices/lab_pin.sym} 140 800 0 1 {name=l_mbs_s sig_type=std_logic lab=vss}
+T {1u/0.5u: about 0.6 mA, so G falls at 0.13 to 0.19 V/ns while MT still holds the pin} 160 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 800 0 0 {name=MSP
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 820 770 820 750 {lab=vdd5}
+C {devices/lab_pin.sym} 820 750 0 1 {name=l_msp_t sig_type=std_logic lab=vdd5}
+N 820 830 820 850 {lab=mbs_g}
+C {devices/lab_pin.sym} 820 850 0 1 {name=l_msp_b sig_type=std_logic lab=mbs_g}
+N 780 800 760 800 {lab=mbn_g_b}
+C {devices/lab_pin.sym} 760 800 0 0 {name=l_msp_g sig_type=std_logic lab=mbn_g_b}
+N 820 800 840 800 {lab=vdd5}
+C {devices/lab_pin.sym} 840 800 0 1 {name=l_msp_s sig_type=std_logic lab=vdd5}
+T {2u/0.5u: holds mbs_g at vdd5 against the rise of mbn_g_b at the entry} 860 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 970 0 0 {name=MSN
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 820 940 820 920 {lab=mbs_g}
+C {devices/lab_pin.sym} 820 920 0 1 {name=l_msn_t sig_type=std_logic lab=mbs_g}
+N 820 1000 820 1020 {lab=vss}
+C {devices/lab_pin.sym} 820 1020 0 1 {name=l_msn_b sig_type=std_logic lab=vss}
+N 780 970 760 970 {lab=mbn_g_b}
+C {devices/lab_pin.sym} 760 970 0 0 {name=l_msn_g sig_type=std_logic lab=mbn_g_b}
+N 820 970 840 970 {lab=vss}
+C {devices/lab_pin.sym} 840 970 0 1 {name=l_msn_s sig_type=std_logic lab=vss}
+T {2u/0.5u: holds mbs_g low against the edges of mbn_g_b} 860 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 970 0 0 {name=MGN2
+L=0.5
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 1520 940 1520 920 {lab=mbn_g}
+C {devices/lab_pin.sym} 1520 920 0 1 {name=l_mgn2_t sig_type=std_logic lab=mbn_g}
+N 1520 1000 1520 1020 {lab=vss}
+C {devices/lab_pin.sym} 1520 1020 0 1 {name=l_mgn2_b sig_type=std_logic lab=vss}
+N 1480 970 1460 970 {lab=boot_b}
+C {devices/lab_pin.sym} 1460 970 0 0 {name=l_mgn2_g sig_type=std_logic lab=boot_b}
+N 1520 970 1540 970 {lab=vss}
+C {devices/lab_pin.sym} 1540 970 0 1 {name=l_mgn2_s sig_type=std_logic lab=vss}
+T {8u/0.5u: overrides MGP until boot_b, and with it G, is below about 1 V, and holds mbn_g at ground while boot_b steps down through MBN's gate-drain overlap} 1560 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 800 0 0 {name=MFP2
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+N 2220 770 2220 750 {lab=vdd5}
+C {devices/lab_pin.sym} 2220 750 0 1 {name=l_mfp2_t sig_type=std_logic lab=vdd5}
+N 2220 830 2220 850 {lab=mbn_off_up}
+C {devices/lab_pin.sym} 2220 850 0 1 {name=l_mfp2_b sig_type=std_logic lab=mbn_off_up}
+N 2180 800 2160 800 {lab=mbs_g}
+C {devices/lab_pin.sym} 2160 800 0 0 {name=l_mfp2_g sig_type=std_logic lab=mbs_g}
+N 2220 800 2240 800 {lab=vdd5}
+C {devices/lab_pin.sym} 2240 800 0 1 {name=l_mfp2_s sig_type=std_logic lab=vdd5}
+T {2u/0.5u: on the rail side, so the node between it and MFP never floats above vdd5} 2260 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2200 970 0 0 {name=MFN2
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 2220 940 2220 920 {lab=mbn_off}
+C {devices/lab_pin.sym} 2220 920 0 1 {name=l_mfn2_t sig_type=std_logic lab=mbn_off}
+N 2220 1000 2220 1020 {lab=vss}
+C {devices/lab_pin.sym} 2220 1020 0 1 {name=l_mfn2_b sig_type=std_logic lab=vss}
+N 2180 970 2160 970 {lab=mbs_g}
+C {devices/lab_pin.sym} 2160 970 0 0 {name=l_mfn2_g sig_type=std_logic lab=mbs_g}
+N 2220 970 2240 970 {lab=vss}
+C {devices/lab_pin.sym} 2240 970 0 1 {name=l_mfn2_s sig_type=std_logic lab=vss}
+T {2u/0.5u: small, since mbs_g's edge kicks mbn_off through it} 2260 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 800 0 0 {name=MWD
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X}
+N 2920 770 2920 750 {lab=PW}
+C {devices/lab_pin.sym} 2920 750 0 1 {name=l_mwd_t sig_type=std_logic lab=PW}
+N 2920 830 2920 850 {lab=vss}
+C {devices/lab_pin.sym} 2920 850 0 1 {name=l_mwd_b sig_type=std_logic lab=vss}
+N 2880 800 2860 800 {lab=mbn_g}
+C {devices/lab_pin.sym} 2860 800 0 0 {name=l_mwd_g sig_type=std_logic lab=mbn_g}
+N 2920 800 2940 800 {lab=vss}
+C {devices/lab_pin.sym} 2940 800 0 1 {name=l_mwd_s sig_type=std_logic lab=vss}
+T {2u/0.5u: grounds PW as MBN pulls G the last volt down, since MWT is off by then} 2960 740 0 0 0.2 0.2 {}
