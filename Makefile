@@ -10,7 +10,7 @@ CELLS := sucre_ls sucre_keep sucre_tx sucre_rx sucre_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check clean model-ron model-spike plots python-packages plot-packages
+.PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check shifter-runs clean model-ron model-spike plots python-packages plot-packages
 
 all: python-packages netlists layout rtl synth flow model build/system_save.spice build/powerup_save.spice
 
@@ -114,6 +114,21 @@ clean:
 # ranges, and the system bench at ff_hot with two step limits.
 crossings: all
 	signoff run crossings/sucre_crossings.toml
+
+# Outside CI: the level shifter and its keeper on the schematic, with the release resistors at
+# their drawn value and at 122 % and 73 %, the res corner times the temperature coefficient that
+# ngspice drops (ss_cold and ff_hot). Only the body of res_xhigh_po scales with its length.
+RELEASES := 100 122 73
+
+build/shifter/r%/sucre_ls.spice: build/netlist/sucre_ls.spice
+	@mkdir -p $(@D)
+	awk -v scale=$* '{ if ($$0 ~ /res_xhigh_po_0p35 L=20 /) sub(/L=20 /, "L=" 0.0592 + 19.9408 * scale / 100 " "); print }' $< > $@
+	@test $$(grep -c 'res_xhigh_po_0p35 L=' $@) -eq 2 || (echo "$@: expected two release resistors"; exit 1)
+
+shifter-runs: python-packages $(RELEASES:%=build/shifter/r%/sucre_ls.spice) build/netlist/sucre_keep.spice
+	for release in $(RELEASES); do \
+	    signoff run blocks/sucre_ls.toml -D release=$$release || exit 1; \
+	done
 
 # Outside CI: records of the behavioural model, with the parameters of the model bench's tt run.
 MODEL_RUN ?= build/signoff/sucre.sim.model/spec/model/tt

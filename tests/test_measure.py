@@ -548,7 +548,7 @@ def test_powerup_saves_hold_the_current_and_every_terminal():
 
 # level shifter edges
 
-def shifter_run(folder, delay_rise, delay_fall, rise, fall, pulses=((100e-9, 400e-9),)):
+def shifter_run(folder, delay_rise, delay_fall, rise, fall, pulses=((100e-9, 400e-9),), dips=(0.03, 0.05)):
     time = np.arange(0, 800e-9, 0.01e-9)
     source = sum(ramp(time, up, 0.3e-9, 1.8) - ramp(time, down, 0.3e-9, 1.8) for up, down in pulses)
     # out crosses half of 5 V delay after each input crossing, with linear 0-100 % ramps
@@ -556,7 +556,11 @@ def shifter_run(folder, delay_rise, delay_fall, rise, fall, pulses=((100e-9, 400
     out = ramp(time, up + 0.15e-9 + delay_rise - rise / 1.6, rise / 0.8, 5.0) \
         - ramp(time, down + 0.15e-9 + delay_fall - fall / 1.6, fall / 0.8, 5.0)
     slow = ramp(time, up, 100e-9, 5.0) - ramp(time, down, 2e-9, 5.0)
-    write_table(folder / "shifter_edges.txt", {"time": time, "v(in)": source, "v(out)": out, "v(out_slow)": slow})
+    # each latch node dips below ground just after it falls
+    latch = out - dips[0] * (np.abs(time - down - 3e-9) < 0.5e-9)
+    latch_b = 5.0 - out - dips[1] * (np.abs(time - up - 3e-9) < 0.5e-9)
+    write_table(folder / "shifter_edges.txt", {"time": time, "v(in)": source, "v(out)": out, "v(out_slow)": slow,
+                                               "v(latch)": latch, "v(latch_b)": latch_b})
 
 
 def test_shifter_edges_of_a_known_pulse(tmp_path):
@@ -568,6 +572,12 @@ def test_shifter_edges_of_a_known_pulse(tmp_path):
     assert figures["out_fall_ns"] == pytest.approx(0.6, abs=0.01)
     assert figures["slow_rise_ns"] == pytest.approx(80.0, abs=0.05)
     assert figures["slow_fall_ns"] == pytest.approx(1.6, abs=0.01)
+    assert figures["latch_min_v"] == pytest.approx(-0.05)
+
+
+def test_shifter_edges_take_the_lower_latch_node(tmp_path):
+    shifter_run(tmp_path, 2.5e-9, 1.25e-9, 0.9e-9, 0.6e-9, dips=(0.08, 0.02))
+    assert measure.shifter_edges(tmp_path, 5.0, 1.8)["latch_min_v"] == pytest.approx(-0.08)
 
 
 def test_shifter_edges_keep_each_edge_with_its_sense(tmp_path):
@@ -588,7 +598,8 @@ def test_shifter_edges_with_an_output_that_never_falls_fail(tmp_path):
     time = np.arange(0, 800e-9, 0.1e-9)
     source = ramp(time, 100e-9, 0.3e-9, 1.8) - ramp(time, 400e-9, 0.3e-9, 1.8)
     out = ramp(time, 102e-9, 1e-9, 5.0)
-    write_table(tmp_path / "shifter_edges.txt", {"time": time, "v(in)": source, "v(out)": out, "v(out_slow)": out})
+    write_table(tmp_path / "shifter_edges.txt", {"time": time, "v(in)": source, "v(out)": out, "v(out_slow)": out,
+                                                 "v(latch)": out, "v(latch_b)": 5.0 - out})
     with pytest.raises(measure.MeasureError):
         measure.shifter_edges(tmp_path, 5.0, 1.8)
 

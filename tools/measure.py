@@ -523,7 +523,8 @@ def powerup(folder, vdd5, vdd18):
 
 
 def shifter_edges(folder, vdd5, vdd18):
-    """Delay from the input to out and the edges of out and out_slow, for one input pulse."""
+    """Delay from the input to out, the edges of out and out_slow, and the lowest latch node,
+    for one input pulse."""
     data = read_table(Path(folder) / "shifter_edges.txt")
     time = data["time"]
     source = vector(data, "in")
@@ -540,7 +541,11 @@ def shifter_edges(folder, vdd5, vdd18):
         "slow_rise_ns": rise_time(time, slow, 0.0, vdd5, up),
         "slow_fall_ns": rise_time(time, vdd5 - slow, 0.0, vdd5, down),
     }
-    return {name: value * 1e9 for name, value in figures.items()}
+    figures = {name: value * 1e9 for name, value in figures.items()}
+
+    # a latch node below ground stresses the oxide of the opposite pull-up
+    figures["latch_min_v"] = worst((window_min(time, vector(data, node), time[0], time[-1]) for node in ("latch", "latch_b")), min)
+    return figures
 
 
 def power_up(folder, vdd5, window=1e-6):
