@@ -4,8 +4,9 @@ SUCRE design review findings
 The plan was reviewed before any design work by reviewers who had no part in it, working
 concrete cases by hand. A second reading of the plan and the specification added case R2-1.
 The first cut was then reviewed as built, with short decks of the reviewer's own, which added
-R1 to R5 and closed the question left open in DR9. Each serious finding has a run or test in
-the project that would show it again. Minor findings name the figure that tracks them where
+R1 to R5 and closed the question left open in DR9. A review of the signed-off channel with its
+core drawn and extracted added R6 to R9. Each serious finding has a run or test in the project
+that would show it again. Minor findings name the figure that tracks them where
 there is one.
 
 .. list-table::
@@ -161,6 +162,18 @@ there is one.
      - minor
      - Each pulser side now pulses alone, and both outputs are read against all four edges.
      - ``spike.peak_mv``. A known-answer test has rxn moving on txp's edges only.
+   * - R6
+     - vdd5 up with vdd18 absent. Every level shifter's latch floated, since its pull-downs pass
+       through cascodes gated from vdd18. The extracted core drew 7.1 mA from vdd5 with chg and
+       dis both high, both G nodes at 4.5 V (both TX switches on) and the RX pins floating.
+     - serious
+     - A keeper cell on each shifter's latch (two cross-coupled 5 V NMOS of unequal strength and
+       a gate load), turned around on the chg shifter, so every output comes up in its count 1
+       state from the 5 V side alone.
+     - ``benches/powerup.sp``, both supply orders and vdd18 switched off again, own rows
+       powerup_vdd5_current, powerup_bootstrap_off, powerup_state and powerup_oxide at every
+       corner with 3 samples; the shifter's own runs over ramps and mismatch in ``make
+       shifter-runs``
    * - R7
      - At count 3 of every exit, MBN and MC discharged G in about 0.2 ns, and CB kicked both
        PMUT pins to about -0.42 V and both PW nodes to -0.45 V for about 160 ns, which
@@ -180,3 +193,13 @@ there is one.
        figure stays above 5.5 V at ff_hot while MC's gate sits at vdd5. It is on the pending
        list.
      - ``system.charger_vgs_v``
+   * - R9
+     - The pending row on res_xhigh_po said that the kit gives one sheet value at every corner.
+       Under the corner headers a resistor of l = 20 um gives 147.3, 169.4 and 125.2 kohm at tt,
+       ss_cold and ff_hot. What ngspice loses is the temperature coefficient.
+     - minor
+     - The pending row states what is lost (about +6 % at 0 C and -14 % at 85 C), and the
+       level shifter's block runs put its release resistors at 122 % and 73 % of their drawn
+       value, the product of corner and temperature at ss_cold and ff_hot.
+     - ``make shifter-runs`` (configuration ``blocks/sucre_ls.toml``, release at 100, 122 and
+       73 %)
