@@ -40,7 +40,9 @@ between discharging and charging the bootstrap.
 The pulser must obey three rules. It stays low until tx_ready is high. It never starts a rising
 edge once tx_req has fallen, and tx_ready falls together with tx_req to tell it so (a pulse
 already under way may finish). rst_n is asserted only while the pulser is idle, because only a
-running clock can order the exit from a pulse.
+running clock can order the exit from a pulse. The host holds rst_n low whenever vdd18 comes up
+and before it switches vdd18 off with vdd5 up, because the level shifters keep the last state
+they were given once vdd18 is gone.
 
 A transmit request takes about 0.5 us to reach count 5 and tx_ready follows 16 cycles later. If
 tx_req falls during a pulse, SUCRE stays in transmit until both PMUT pins have read low for a
@@ -140,7 +142,10 @@ The behavioural model, the sequencer's flow and the datasheet curves:
 
 Outside CI, `make crossings` runs the shortest benches at the crossings of the supply,
 temperature and passive ranges (see `doc/crossings.md`), and `make step-check` runs the system
-bench at ff_hot with step limits of 1 ns and 0.2 ns. `make model-ron` and `make model-spike` run
+bench at ff_hot with step limits of 1 ns and 0.2 ns. `make shifter-runs` runs the level
+shifter and its keeper on the schematic (`blocks/sucre_ls.toml`): power-up over ramps of 1 to
+100 us with 10 mismatch samples, edges, receive current and the release resistors at 100, 122 and
+73 % of their value (see `doc/level_shifter.md`). `make model-ron` and `make model-spike` run
 the model over the whole receive range and against the edge time and the shunt's width (see
 `doc/model_records.md`). CI draws no plots, so it never installs matplotlib.
 
@@ -179,10 +184,11 @@ extracted core. The first one also moves the model's fitted g0 to a tenth (see `
 | layout/ | Magic scripts of the leaf cells and of the core |
 | rtl/ | the sequencer and its self-checking testbench |
 | model/ | the Verilog-A behavioural model, its fitting bench (`model_bench.py`) and the script of its records outside CI (`model_records.py`) |
-| benches/ | ngspice decks of the sign-off benches, and under benches/model/ the decks of the model bench |
+| benches/ | ngspice decks of the sign-off benches, under benches/model/ the decks of the model bench and under benches/ls/ the level shifter's own decks |
 | flow/ | the sequencer's configuration, constraints and run script for the OpenROAD flow, and the script that reads its figures (`flow_figures.py` with `flow_corner.tcl`) |
 | tools/ | measurements of the benches, the netlister of the synthesised sequencer, the datasheet curves and layout pictures |
 | tests/ | known-answer tests of the measurements, the planted faults (tests/faults/) |
 | crossings/ | the configuration of the crossings run, outside CI |
+| blocks/ | the configuration of the level shifter's own runs, outside CI |
 | doc/ | the datasheet and its curves, the model's notes and records, the level shifter and its keeper, design review findings, design failures, the crossings table |
 | signoff/ | sign-off configurations, locked limits and the pending list |

@@ -51,22 +51,24 @@ output glitches while the count changes.
 | 0 | 0 | 1 | 1 | 1 | 0 | receive |
 | 1 | 1 | 1 | 1 | 1 | 0 | both RX switches on, the ring-down hold and the reset state |
 | 2 | 1 | 0 | 1 | 1 | 0 | RX pins held by the shunts |
-| 3 | 1 | 0 | 0 | 1 | 0 | p-wells follow their PMUT pins |
-| 4 | 1 | 0 | 0 | 0 | 0 | dead time, G released |
-| 5 | 1 | 0 | 0 | 0 | 1 | transmit, CB charging and held |
+| 3 | 1 | 0 | 0 | 1 | 0 | wells released by MWG; MWD still grounds each p-well while MBN holds G |
+| 4 | 1 | 0 | 0 | 0 | 0 | dead time, G and the p-wells released |
+| 5 | 1 | 0 | 0 | 0 | 1 | transmit, CB charging and held, each p-well tied to its PMUT pin by MWT |
 
 The shunts close before the series switches open, and the series switches conduct again before
 the shunts release, so an RX pin never floats. The wells move before either TX switch conducts.
 
 ## Pulser interface
 
-The pulser must obey three rules:
+The pulser and the host must obey four rules:
 
-- It stays low until tx_ready is high.
+- The pulser stays low until tx_ready is high.
 - It never starts a rising edge once tx_req has fallen. tx_ready falls together with tx_req to
   tell it so, and a pulse already under way may finish.
 - rst_n is asserted only while the pulser is idle, because only a running clock can order the
   exit from a pulse.
+- rst_n is low whenever vdd18 comes up, and before vdd18 is switched off with vdd5 up. The level
+  shifters keep the last state they were given once vdd18 is gone (see Power-up).
 
 ## Timing
 
