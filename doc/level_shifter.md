@@ -37,33 +37,36 @@ its input last set, and the keepers hold it there (see the pending list).
 
 ## Block runs
 
-The figures below are from a block deck of one shifter of each polarity with its keeper, on the
-schematic, which is not kept in the project. vdd5 ramps from 0 V with vdd18 held at 0 V, or with
-vdd18 and the inputs at their count 1 levels 1 us earlier, and the run goes on to 110 us. Ten
-mismatch samples were drawn at each corner and ramp, and every one of them came up in its count 1
-state.
+`make shifter-runs` runs one shifter of each polarity with its keeper on the schematic, under
+`blocks/sucre_ls.toml` with its decks in `benches/ls/`. vdd5 ramps from 0 V in 1, 10 or 100 us,
+with vdd18 held at 0 V or with vdd18 and the inputs at their count 1 levels 1 us earlier, and
+each run goes on to 110 us. Ten mismatch samples are drawn at every corner (tt, ss_cold, ff_hot
+and ss_cold_18low_5high) for every ramp and order. The runs are repeated with both release
+resistors at 122 % and at 73 % of their drawn value, which covers the res corner times the
+temperature coefficient that ngspice drops from res_xhigh_po (see the pending list).
+The run at commit 1dcf327 ended SIGNOFF PASS for all three, and every sample of every case came
+up in its count 1 state.
 
-| Case | Corner | Ramps | Worst low node | Worst drop of the high node | Current, two shifters |
+| Row | Limit | Worst, release at 100 % | At | Release at 122 % | Release at 73 % |
 |---|---|---|---|---|---|
-| vdd18 at 0 V | tt | 1, 10, 100 us | 12 nV | 0.4 uV | 0.23 nA |
-| vdd18 at 0 V | ss_cold | 1, 10, 100 us | 11 nV | 0.3 uV | 0.08 nA |
-| vdd18 at 0 V | ff_hot | 1, 10, 100 us | 24 nV | 3.3 uV | 7.4 nA |
-| vdd18 first | tt | 10 us | 4 nV | 0.4 uV | 0.70 nA |
-| vdd18 first | ss_cold | 10 us | 4 nV | 0.3 uV | 0.10 nA |
-| vdd18 first | ff_hot | 10 us | 6 nV | 9.1 uV | 79 nA |
+| keeper low port at the end of the run | at most 0.1 V | 24 nV | ff_hot, 1 us ramp | 24 nV | 24 nV |
+| drop of the keeper high port below vdd5 | at most 0.1 V | 9.1 uV | ff_hot, vdd18 first, 1 us ramp | 9.1 uV | 9.1 uV |
+| receive current of two shifters, one held against its keeper, tt | at most 0.2 uA | 0.27 nA | tt | 0.27 nA | 0.27 nA |
+| delay, output high at power-up, rising and falling | at most 5 ns | 2.70 and 1.61 ns | ss_cold | 2.96 and 1.61 ns | 2.66 and 1.60 ns |
+| delay, output low at power-up, rising and falling | at most 5 ns | 3.08 and 1.81 ns | ss_cold | 3.35 and 1.81 ns | 2.94 and 1.80 ns |
+| lowest latch node, output high at power-up | at least -0.1 V | -47 mV | ff_hot | -46 mV | -80 mV |
+| lowest latch node, output low at power-up | at least -0.1 V | -49 mV | ff_hot | -47 mV | -60 mV |
 
-The keeper still came up right in all ten samples at tt with a 200 ns ramp. In receive, with
-the shunt shifter held against its keeper, the two shifters draw 0.27 nA at tt (0.25 nA without
-keepers), from both supplies, over the last microsecond of a 40 us transient.
-
-On the extracted core, with every input at 0 V, vdd18 at 0 V and vdd5 ramped in 1, 10 and
-100 us, all five shifters and both G nodes came up in count 1 at each corner (no mismatch
-samples). The core then draws 0.7 nA at tt and 21 nA at ff_hot from both supplies.
+The delay is from the half level of the input, which a kit buffer drives, to the half level of
+out, with 1 pF on out and out_b and 2 pF on out_slow. At 73 % the latch dips deepest at
+ss_cold_18low_5high (5.5 V), where the opposite pull-up then sees 5.58 V. The receive current is
+the mean from both supplies over the last microsecond of a 40 us transient.
 
 The keeper adds load to the latch nodes and so some delay, while the output edges stay as they
-were. The table gives the delay from the input's half level to out's, and the 10 to 90 % edges of
-out, with 1 pF on out and out_b and 2 pF on out_slow. ss_cold_18low_5high is ss, 0 C, 1.62 V and
-5.5 V, the weakest ratio of the shifter.
+were. The table below compares the shifter with and without the keeper. It comes from block
+decks with an ideal 0.3 ns input edge that were run while the keeper was sized and are not
+kept in the project, so it is a record of that comparison only. ss_cold_18low_5high is ss, 0 C,
+1.62 V and 5.5 V, the weakest ratio of the shifter.
 
 | Corner | Shifter | Delay, rising (ns) | Delay, falling (ns) | out rise (ns) | out fall (ns) | out_slow rise (ns) | out_slow fall (ns) |
 |---|---|---|---|---|---|---|---|
@@ -80,6 +83,13 @@ out, with 1 pF on out and out_b and 2 pF on out_slow. ss_cold_18low_5high is ss,
 | ss_cold_18low_5high | output high at power-up | 2.54 | 1.63 | 0.81 | 0.86 | 202.3 | 1.60 |
 | ss_cold_18low_5high | output low at power-up | 2.74 | 1.88 | 0.83 | 0.87 | 202.3 | 1.60 |
 
-The worst added delay is 0.61 ns (rising, output low at power-up, ss_cold), against a dwell of 80 ns
-between the sequencer's steps. The lowest dip of a latch node below ground at ff_hot goes from
+In those decks the worst added delay was 0.61 ns (rising, output low at power-up, ss_cold),
+against a dwell of 80 ns between the sequencer's steps. The lowest dip of a latch node below ground at ff_hot goes from
 32 mV without the keeper to 50 mV with it.
+
+On the extracted core, in a scratch deck with every input at 0 V, vdd18 at 0 V and vdd5 ramped
+in 1, 10 and 100 us, all five shifters and both G nodes came up in count 1 at each corner (no mismatch
+samples). The core then draws 0.7 nA at tt and 21 nA at ff_hot from both supplies.
+
+The power-up bench of the whole switch (`benches/powerup.sp`) runs the same case in both supply
+orders with the sequencer's cells, and its rows are in the datasheet.
