@@ -161,7 +161,7 @@ simulates the extracted core in every bench. `signoff/sucre_core.toml` holds the
 DRC (the kit's KLayout deck and Magic's full rules), its LVS against the cell netlists, and the
 RX on-resistance on the core alone.
 
-Four planted faults show that the checks catch real slips. Each is a patch under `tests/faults/`
+Five planted faults show that the checks catch real slips. Each is a patch under `tests/faults/`
 that signoff applies to a copy of the project and its build, and each must turn a passing item
 into a failing one.
 
@@ -171,6 +171,7 @@ into a failing one.
 | narrow_tx_switch | MT drawn and netlisted with two fingers instead of ten | tx_on_voltage (sucre) |
 | short_dwell | the sequencer dwells two cycles instead of four | logic_bench (sucre) |
 | open_bootstrap_plate | the via2 strip from CB's met3 plate to pmut left out | lvs (sucre_core) |
+| chg_keeper_not_turned | the chg shifter's keeper placed and netlisted the same way round as the other four | powerup_bootstrap_off (sucre) |
 
 The layout fault sits in `signoff/sucre_core.toml`, because the models configuration runs no
 LVS. A circuit slip changes the schematic and the layout alike, since every bench simulates the
