@@ -147,7 +147,8 @@ there is one.
      - The system, tx_edge and spike benches use gear. The system bench's step limit is a
        parameter, and ``make step-check`` runs it at 1 ns and at 0.2 ns at ff_hot.
      - ``make step-check``: oxide_v 5.5724 V at 1 ns and 5.5727 V at 0.2 ns (schematic, before
-       the layout)
+       the layout); on the extracted core with the keepers and the soft exit (commit 1dcf327),
+       5.5828 V and 5.5829 V, with pin_undershoot_v -0.188 V at both
    * - R4
      - The cell netlists held ideal wire-load capacitors, a linear stand-in for the PW to deep
        n-well junction and a ps2dn diode, which LVS refuses.

@@ -57,35 +57,36 @@ Every locked row of the specification is met at every corner, with the core as e
 its layout, the sequencer in the loop and mismatch where the specification asks for it. The
 datasheet (`doc/datasheet.md`) gives each row with its limit, its worst figure at each corner,
 where the figure comes from (extracted core, model or routed sequencer) and the run that made
-it, together with the timing, the behavioural model's fitted parameters and the main curves.
-The figures there come from the clean-clone `.ci/run` of commit b8f62f7, which ended with
-SIGNOFF PASS for both configurations.
+it, together with the timing, power-up, the exit from transmit, the behavioural model's fitted
+parameters and the main curves. The figures there come from the clean-clone `.ci/run` of
+commit @CI@, which ended with SIGNOFF PASS for both configurations.
 
 | Row | Limit | Worst over the corners |
 |---|---|---|
 | TX on-voltage during an edge | 0.3 V | 0.090 V at ff_hot |
 | TX rise into 20 pF | 24 ns | 20.10 ns at ff_hot |
-| Oxide voltage, every MOSFET | 5.6 V | 5.581 V at ff_hot |
+| Oxide voltage, every MOSFET | 5.6 V | 5.583 V at ff_hot |
 | Bootstrap voltage | at least 3.0 V | 3.83 V at ss_cold |
 | RX on-resistance | 100 Ω | 21.2 Ω at ff_hot |
 | Spike at an RX output | 2 mV (0.5 mV stretch) | 0.0112 mV at ff_hot |
-| RX-mode current | 2 uA at tt | 0.0034 uA |
-| Model spike against the extracted core | 3 dB | 0.048 dB at ss_cold |
+| RX-mode current | 2 uA at tt | 0.0035 uA |
+| Model spike against the extracted core | 3 dB | 0.049 dB at ss_cold |
 | Sequencer flow: violations, setup and hold slack | 0, at least 0, at least 0 | 0, 3.85 ns, 0.10 ns |
+| PMUT pins and TX wells at every exit and reset (own row) | at least -0.3 V | -0.198 V at ss_cold |
+| vdd5 current with vdd18 absent (own row) | 2 uA | 0.025 uA at ff_hot |
+| Highest G with vdd18 absent (own row) | 0.5 V | 0.088 V at tt |
+| Count 1 reached in both supply orders and held with vdd18 switched off (own row) | 0 faults | 0 |
+| Oxide voltage over both power-up orders (own row) | 5.6 V | 5.500 V at ff_hot |
 
-The oxide figure at ff_hot leaves 19 mV to its row, on the NAND that drives MBP, and MC's
-body-source voltage passes its model range by 0.1 V at a reset in transmit. Since that run, G
-is discharged softly on the way out of transmit, which keeps the PMUT pins and the TX wells
-above -0.3 V (the project's own pin_undershoot row). The oxide figure is then 5.583 V at
-ff_hot, and MC passes its model range by 12 mV in VBS and by 42 mV in VGS (see the datasheet's
-section on the exit). The design failures tell how the oxide margin came about, and the
-pending list keeps MC's case. Runs at the
-crossings of the supply, temperature and passive ranges are in `doc/crossings.md`.
-
-Power-up from 0 V in either supply order is judged by four rows of the project's own on the
-power-up bench: the vdd5 current and the bootstrap gates while vdd18 is absent, the count 1
-state once vdd18 is up with rst_n low, and the oxide voltage over both orders. The datasheet
-gives them at each corner.
+Power-up from 0 V in either supply order, and vdd18 switched off again after a reset, is judged
+on the power-up bench. A keeper cell on each level shifter sets its count 1 state from the 5 V
+side alone (see `doc/level_shifter.md`). On the way out of transmit G is discharged softly, so
+the PMUT pins and the TX wells stay above -0.3 V. The oxide figure at ff_hot leaves 17 mV to its
+row, on the boot_b pair's interlock at a reset in transmit, and the native charger MC passes its
+model's range at ff_hot by 12 mV in VBS and by 42 mV in VGS. The design failures tell how the
+oxide margin came about, and the pending list keeps MC's case, the interlock's one unsafe input
+order and vdd18 switched off in transmit. Runs at the crossings of the supply, temperature and
+passive ranges are in `doc/crossings.md`.
 
 ## Layout
 
@@ -161,7 +162,7 @@ simulates the extracted core in every bench. `signoff/sucre_core.toml` holds the
 DRC (the kit's KLayout deck and Magic's full rules), its LVS against the cell netlists, and the
 RX on-resistance on the core alone.
 
-Five planted faults show that the checks catch real slips. Each is a patch under `tests/faults/`
+Four planted faults show that the checks catch real slips. Each is a patch under `tests/faults/`
 that signoff applies to a copy of the project and its build, and each must turn a passing item
 into a failing one.
 
@@ -171,7 +172,6 @@ into a failing one.
 | narrow_tx_switch | MT drawn and netlisted with two fingers instead of ten | tx_on_voltage (sucre) |
 | short_dwell | the sequencer dwells two cycles instead of four | logic_bench (sucre) |
 | open_bootstrap_plate | the via2 strip from CB's met3 plate to pmut left out | lvs (sucre_core) |
-| chg_keeper_not_turned | the chg shifter's keeper placed and netlisted the same way round as the other four | powerup_bootstrap_off (sucre) |
 
 The layout fault sits in `signoff/sucre_core.toml`, because the models configuration runs no
 LVS. A circuit slip changes the schematic and the layout alike, since every bench simulates the

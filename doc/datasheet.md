@@ -101,25 +101,33 @@ Either supply may come up first, and rst_n must be low while vdd18 comes up. Wit
 a keeper cell on each level shifter's latch sets every 5 V command to its count 1 state once
 vdd5 passes about 1.0 V (ff_hot) to 1.4 V (ss_cold): shunts and series switches on, wells
 grounded, bootstrap discharged. When vdd18 arrives, the sequencer comes out of reset at count 1
-as well, so nothing moves. The power-up bench (`benches/powerup.sp`) starts every node at 0 V
-and runs both orders, each supply ramping in 10 us and the second starting 5 us after the first
-has arrived, with the sequencer as its kit cells on vdd18 and the clock stopped low. Each order
-ends 2 us after the second supply, with rst_n still low.
+as well, so nothing moves. If vdd18 is switched off again with vdd5 up, each shifter keeps the
+state it was last given, so the host lowers rst_n first and the switch then stays at count 1
+with leakage current. Switched off in transmit, it would stay in transmit, and this case is on
+the pending list.
+
+The power-up bench (`benches/powerup.sp`) starts every node at 0 V and runs both orders, each
+supply ramping in 10 us and the second starting 5 us after the first has arrived, with the
+sequencer as its kit cells on vdd18 and the clock stopped low. The vdd18 first order ends 2 us
+after vdd5 has arrived, with rst_n still low. The vdd5 first order then switches vdd18 off again
+over 10 us and ends 3 us after it is gone.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| powerup_vdd5_current | powerup.i5_absent_ua | at most 2.0 uA | 0.00052 uA | 0.00010 uA | 0.022 uA |
-| powerup_bootstrap_off | powerup.g_absent_v | at most 0.5 V | 0.119 V | 0.118 V | 0.102 V |
+| powerup_vdd5_current | powerup.i5_absent_ua | at most 2.0 uA | 0.0011 uA | 0.0007 uA | 0.025 uA |
+| powerup_bootstrap_off | powerup.g_absent_v | at most 0.5 V | 0.088 V | 0.088 V | 0.078 V |
 | powerup_state | powerup.state_faults | 0 | 0 | 0 | 0 |
 | powerup_oxide | powerup.oxide_v | at most 5.6 V | 5.000 V | 4.500 V | 5.500 V |
 
-These rows are the project's own. Each figure is the worst of 3 mismatch samples on the
-extracted core (`signoff sim signoff/sucre.toml powerup --corner CORNER` on commit c913736). The
-current is the mean over the last microsecond before vdd18 starts, with vdd5 up first. The
-highest G is taken from the start until then, and its 0.1 V comes from the first volt of the
-vdd5 ramp, before the keepers have decided. The state faults count the shunt, series and well
-gates below 90 % of vdd5 and the G nodes above 0.1 V over the last 0.5 us of each order, ten
-checks in all.
+These rows are the project's own. Each figure is the worst of the nominal run and 3 mismatch
+samples on the extracted core, in the run given under Electrical characteristics. The current
+is the mean over the last microsecond before vdd18 starts, and over the last microsecond of the
+run once vdd18 is gone again, whichever is larger. The highest G is taken over the same two
+spans, and its 0.09 V comes from the first volt of the vdd5 ramp, before the keepers have
+decided. The state faults count the shunt, series and well gates below 90 % of vdd5 and the G
+nodes above 0.1 V over 0.5 us with vdd18 up in each order, and once more after vdd18 is switched
+off, fifteen checks in all. Before the keepers, the same bench drew 7.0 mA from vdd5 at tt with
+both G nodes at 4.5 V (see the design failures).
 
 ## Board models
 
@@ -137,23 +145,23 @@ Every figure assumes these loads, which the benches share (benches/board.spice).
 Every analog bench simulates the switch core as extracted from its layout, with C-only
 parasitics, and the benches drive it through kit buffer cells from their SPICE netlists. signoff
 labels these rows "met on the schematic" because those buffers have no layout of their own. The
-figures come from the clean-clone `.ci/run` of commit b8f62f7 (`make check`, run folders
-under `build/signoff/sucre/spec/`), which took 31.7 minutes on 8 cores. Each is the worst over
+figures come from the clean-clone `.ci/run` of commit @CI@ (`make check`, run folders
+under `build/signoff/sucre/spec/`), which took @CIMIN@ minutes on 8 cores. Each is the worst over
 the nominal run and, where the row asks for them, the mismatch samples at that corner (10 for
-the spike, 3 for the main row).
+the spike, 3 for the main row and the project's own rows).
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
 | tx_on_voltage | tx_edge.von_v | at most 0.3 V | 0.076 V | 0.069 V | 0.090 V | extracted |
 | tx_rise | tx_edge.rise_ns | at most 24 ns | 20.09 ns | 20.09 ns | 20.10 ns | extracted |
-| oxide_stress | system.oxide_v | at most 5.6 V | 5.078 V | 4.581 V | 5.581 V | extracted |
+| oxide_stress | system.oxide_v | at most 5.6 V | 5.073 V | 4.586 V | 5.583 V | extracted |
 | bootstrap_vgs | system.boot_vgs_v | at least 3.0 V | 4.32 V | 3.83 V | 4.83 V | extracted |
 | rx_on_resistance | rx_ron.ron_ohm | at most 100 Ω | 19.7 Ω | 20.2 Ω | 21.2 Ω | extracted |
-| rx_spike | spike.peak_mv | at most 2.0 mV | 0.0092 mV | 0.0083 mV | 0.0112 mV | extracted, 10 mismatch samples |
-| idle_current | idle.iq_ua | at most 2.0 uA, tt | 0.0034 uA |  |  | extracted core and sequencer cells |
+| rx_spike | spike.peak_mv | at most 2.0 mV | 0.0092 mV | 0.0082 mV | 0.0112 mV | extracted, 10 mismatch samples |
+| idle_current | idle.iq_ua | at most 2.0 uA, tt | 0.0035 uA |  |  | extracted core and sequencer cells |
 | main_typical | system.tx_on_v | at most 0.3 V, tt | 0.076 V |  |  | extracted, sequencer in the loop |
 | main | system.tx_on_v | at most 0.3 V | 0.076 V | 0.069 V | 0.090 V | extracted, sequencer in the loop, 3 mismatch samples |
-| model_spike | model.spike_err_db | at most 3.0 dB | 0.0006 dB | 0.048 dB | 0.0013 dB | model against the extracted core |
+| model_spike | model.spike_err_db | at most 3.0 dB | 0.0009 dB | 0.049 dB | 0.0013 dB | model against the extracted core |
 | logic_bench | logic.failures | 0 | 0 | | | RTL, synthesised and routed netlists in Icarus |
 | flow_violations | flow.violations | 0 | 0 | | | routed sequencer |
 | flow_setup_slack | flow.setup_slack_ns | at least 0 | 3.85 ns | | | routed sequencer, slow and fast corners with a 5 % derate |
@@ -163,20 +171,33 @@ The corners are tt (1.8 V, 5.0 V, 27 °C), ss_cold (1.62 V, 4.5 V, 0 °C, high R
 ff_hot (1.98 V, 5.5 V, 85 °C, low R and C). The spike stretch row (0.5 mV) is met as well. It
 gates nothing.
 
-Other figures of the same run, which no row bounds:
+The project adds rows of its own, which the specification does not lock. They come from the same
+run, on the extracted core with 3 mismatch samples at each corner.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| pin_undershoot | system.pin_undershoot_v | at least -0.3 V | -0.194 V | -0.198 V | -0.188 V |
+| powerup_vdd5_current | powerup.i5_absent_ua | at most 2.0 uA | 0.0011 uA | 0.0007 uA | 0.025 uA |
+| powerup_bootstrap_off | powerup.g_absent_v | at most 0.5 V | 0.088 V | 0.088 V | 0.078 V |
+| powerup_state | powerup.state_faults | 0 | 0 | 0 | 0 |
+| powerup_oxide | powerup.oxide_v | at most 5.6 V | 5.000 V | 4.500 V | 5.500 V |
+
+Other figures of the same run, which no row bounds (nominal runs):
 
 | Figure | tt | ss_cold | ff_hot | Meaning |
 |---|---|---|---|---|
-| system.g_dip_mv | 45 mV | 42 mV | 45 mV | deepest dip of either G below ground |
+| system.g_dip_mv | 41 mV | 39 mV | 42 mV | deepest dip of either G below ground |
 | system.charger_vds_v | 4.38 V | 3.89 V | 4.91 V | MC's drain-source peak, model range 0 to 5.5 V |
-| system.charger_vbs_v | -5.10 V | -4.60 V | -5.60 V | MC's body-source extreme, model range down to -5.5 V |
-| system.dead_time_ns | 79.9 ns | 79.9 ns | 79.9 ns | shortest dead time between the bootstrap phases |
+| system.charger_vbs_v | -5.01 V | -4.51 V | -5.51 V | MC's body-source extreme, model range down to -5.5 V |
+| system.charger_vgs_v | 5.04 V | 4.54 V | 5.54 V | MC's gate-source peak against the lower of G and boot_b, model range up to 5.5 V |
+| system.dead_time_ns | 79.8 ns | 79.8 ns | 79.9 ns | shortest dead time between the bootstrap phases |
 | system.ringdown_us | 2.56 us | 2.56 us | 2.56 us | shortest ring-down hold at count 1 |
+| powerup.chg_absent_v | 0.33 V | 0.40 V | 0.21 V | highest chg while vdd18 is absent |
 | idle.rx_settle_us | 17.0 us | | | RX pins within 1 mV of 0.9 V after the shunts open |
 
-MC's body-source voltage passes the -5.5 V edge of its model's range at ff_hot by about 0.1 V,
-at a reset in transmit, and it stays on the pending list. The oxide figure at ff_hot leaves
-19 mV to its row (see the design failures). The soft discharge below changed both.
+MC passes the edges of its model's range at ff_hot, by 12 mV in VBS and by 42 mV in VGS, and it
+stays on the pending list. The oxide figure at ff_hot leaves 17 mV to its row, on a gate of the
+boot_b pair's interlock at a reset in transmit (see the design failures).
 
 ### Exit from transmit
 
@@ -189,8 +210,9 @@ path, since the release waits for boot_b itself and not for a step of the sequen
 
 The figures below are from `signoff sim signoff/sucre.toml system --corner CORNER --samples 0`
 on the extracted core, before the change (commit def19fb, measured with the system bench of
-6343023) and after it (commit 018d843). The pin undershoot row is the project's own and holds
-at least -0.3 V at every corner.
+6343023) and after it (commit 018d843, before the keepers were merged). The pin undershoot row is
+the project's own and holds at least -0.3 V at every corner. The final design, with the keepers,
+gives the same figures to the third digit in the run under Electrical characteristics.
 
 | Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
 |---|---|---|---|---|---|---|

@@ -319,3 +319,20 @@ which also halves the charge MBP leaves on boot_b at its turn-off, and MBP to 2 
 run mbn_g_b beside vdd5 or an empty slot in every channel, and MGN2's gate goes straight up to
 boot_b's top track, so the middle channel has room for the gaps. MGP went to 1u/1u, which
 still lets MGN2 win while boot_b is high.
+
+## Planted faults for the keepers that could not be judged
+
+**Seen.** Two planted slips of the keepers, each a patch run by the sign-off's fault check on the
+power-up bench. The first left the chg keeper the same way round as the other four, in the core
+netlist and in the layout. A single run at tt gave G at 4.5 V with vdd18 absent, so the slip is
+real, but in the clean-clone run of 50325ff every mismatch sample of the faulted core stopped
+with "could not find a valid modelname". The second left out the met1 strip from MKS's source to
+vss in the keeper's layout, and the bench printed no figure: "no vector xdut.xtx_p.g".
+
+**Cause.** Turned the wrong way, the keeper's shapes land on the shifter's in a way the flipped
+cell never does, and the extraction makes a device of a size that the kit's mismatch models do
+not bin. Under a layout fault only the nets labelled in the core's top cell can be probed, and
+G sits inside the TX half.
+
+**Fix.** None yet. Both were taken out of the sign-off configuration, and the pending list keeps
+the keepers without a planted fault.
