@@ -59,7 +59,7 @@ datasheet (`doc/datasheet.md`) gives each row with its limit, its worst figure a
 where the figure comes from (extracted core, model or routed sequencer) and the run that made
 it, together with the timing, power-up, the exit from transmit, the behavioural model's fitted
 parameters and the main curves. The figures there come from the clean-clone `.ci/run` of
-commit @CI@, which ended with SIGNOFF PASS for both configurations.
+commit 7a388de, which ended with SIGNOFF PASS for both configurations.
 
 | Row | Limit | Worst over the corners |
 |---|---|---|

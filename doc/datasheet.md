@@ -145,8 +145,8 @@ Every figure assumes these loads, which the benches share (benches/board.spice).
 Every analog bench simulates the switch core as extracted from its layout, with C-only
 parasitics, and the benches drive it through kit buffer cells from their SPICE netlists. signoff
 labels these rows "met on the schematic" because those buffers have no layout of their own. The
-figures come from the clean-clone `.ci/run` of commit @CI@ (`make check`, run folders
-under `build/signoff/sucre/spec/`), which took @CIMIN@ minutes on 8 cores. Each is the worst over
+figures come from the clean-clone `.ci/run` of commit 7a388de (`make check`, run folders
+under `build/signoff/sucre/spec/`), which took 21.6 minutes on 8 cores. Each is the worst over
 the nominal run and, where the row asks for them, the mismatch samples at that corner (10 for
 the spike, 3 for the main row and the project's own rows).
 
