@@ -289,7 +289,7 @@ the RTL, on the synthesised netlist and on the flow's routed netlist (logic.fail
 ## Curves
 
 The plots are drawn by `tools/plots.py` (`make plots`) from the tt run folders of the
-clean-clone `.ci/run` of commit b8f62f7 (`make check`, run folders under
+clean-clone `.ci/run` of commit 7a388de (`make check`, run folders under
 `build/signoff/sucre/spec/`), and from `make model-ron` on the model bench's tt run of the same
 CI run.
 

@@ -6,7 +6,8 @@ section, from the run folder named in it. They need that run of the model bench 
 not make them. A row over the specification's limit is kept and marked.
 
 The tables below were made from the model bench's tt run in the clean-clone `.ci/run` of commit
-b8f62f7, by `make model-ron model-spike MODEL_RUN=build/signoff/sucre/spec/model/tt`.
+b8f62f7, by `make model-ron model-spike MODEL_RUN=build/signoff/sucre/spec/model/tt`, and made
+again the same way from the run of 7a388de, which gave the same tables.
 
 ## RX on-resistance over the receive range
 
