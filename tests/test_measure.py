@@ -612,7 +612,7 @@ def test_shifter_edges_without_their_table_fail(tmp_path):
 
 # power-up state and current
 
-def power_up_run(folder, finals, drawn5=2e-9, drawn18=1e-9, end=20e-6):
+def keeper_run(folder, finals, drawn5=2e-9, drawn18=1e-9, end=20e-6):
     """vdd5 ramps over the first 10 us; each node moves to its final value with it."""
     time = np.arange(0, end, 10e-9)
     supply = ramp(time, 0.0, 10e-6, 5.0)
@@ -622,51 +622,51 @@ def power_up_run(folder, finals, drawn5=2e-9, drawn18=1e-9, end=20e-6):
     # a large inrush during the ramp must stay out of the figure
     columns["i(vdd5)"] = -np.where(time < 10e-6, 1e-3, drawn5)
     columns["i(vdd18)"] = -drawn18 * np.ones_like(time)
-    write_table(folder / "power_up.txt", columns)
+    write_table(folder / "keeper_state.txt", columns)
 
 
 @pytest.mark.parametrize("first, second", [((0.002, 4.9), (0.01, 5.0)), ((0.01, 5.0), (0.002, 4.9))])
-def test_power_up_takes_the_worst_node_in_either_order(tmp_path, first, second):
-    power_up_run(tmp_path, {"low_a": first[0], "high_a": first[1], "low_b": second[0], "high_b": second[1]})
-    figures = measure.power_up(tmp_path, 5.0)
+def test_keeper_state_takes_the_worst_node_in_either_order(tmp_path, first, second):
+    keeper_run(tmp_path, {"low_a": first[0], "high_a": first[1], "low_b": second[0], "high_b": second[1]})
+    figures = measure.keeper_state(tmp_path, 5.0)
     assert figures["low_v"] == pytest.approx(0.01)
     assert figures["high_drop_v"] == pytest.approx(0.1)
     assert figures["current_ua"] == pytest.approx(0.003, rel=1e-6)
 
 
-def test_power_up_in_the_wrong_state_shows(tmp_path):
-    power_up_run(tmp_path, {"low_a": 5.0, "high_a": 0.0})
-    figures = measure.power_up(tmp_path, 5.0)
+def test_keeper_state_in_the_wrong_state_shows(tmp_path):
+    keeper_run(tmp_path, {"low_a": 5.0, "high_a": 0.0})
+    figures = measure.keeper_state(tmp_path, 5.0)
     assert figures["low_v"] == pytest.approx(5.0)
     assert figures["high_drop_v"] == pytest.approx(5.0)
 
 
-def test_power_up_current_is_drawn_from_both_supplies(tmp_path):
-    power_up_run(tmp_path, {"low_a": 0.0, "high_a": 5.0}, drawn5=3e-9, drawn18=-1e-9)
-    assert measure.power_up(tmp_path, 5.0)["current_ua"] == pytest.approx(0.002, rel=1e-6)
+def test_keeper_state_current_is_drawn_from_both_supplies(tmp_path):
+    keeper_run(tmp_path, {"low_a": 0.0, "high_a": 5.0}, drawn5=3e-9, drawn18=-1e-9)
+    assert measure.keeper_state(tmp_path, 5.0)["current_ua"] == pytest.approx(0.002, rel=1e-6)
 
 
-def test_power_up_without_a_partner_fails(tmp_path):
-    power_up_run(tmp_path, {"low_a": 0.0, "high_b": 5.0})
+def test_keeper_state_without_a_partner_fails(tmp_path):
+    keeper_run(tmp_path, {"low_a": 0.0, "high_b": 5.0})
     with pytest.raises(measure.MeasureError):
-        measure.power_up(tmp_path, 5.0)
+        measure.keeper_state(tmp_path, 5.0)
 
 
-def test_power_up_without_a_node_or_a_current_fails(tmp_path):
-    power_up_run(tmp_path, {"other": 0.0})
+def test_keeper_state_without_a_node_or_a_current_fails(tmp_path):
+    keeper_run(tmp_path, {"other": 0.0})
     with pytest.raises(measure.MeasureError):
-        measure.power_up(tmp_path, 5.0)
+        measure.keeper_state(tmp_path, 5.0)
     time = np.arange(0, 20e-6, 10e-9)
-    write_table(tmp_path / "power_up.txt", {"time": time, "v(low_a)": 0 * time, "v(high_a)": 5 + 0 * time,
+    write_table(tmp_path / "keeper_state.txt", {"time": time, "v(low_a)": 0 * time, "v(high_a)": 5 + 0 * time,
                                             "i(vdd5)": 0 * time})
     with pytest.raises(measure.MeasureError):
-        measure.power_up(tmp_path, 5.0)
+        measure.keeper_state(tmp_path, 5.0)
 
 
-def test_power_up_shorter_than_its_window_fails(tmp_path):
-    power_up_run(tmp_path, {"low_a": 0.0, "high_a": 5.0}, end=0.5e-6)
+def test_keeper_state_shorter_than_its_window_fails(tmp_path):
+    keeper_run(tmp_path, {"low_a": 0.0, "high_a": 5.0}, end=0.5e-6)
     with pytest.raises(measure.MeasureError):
-        measure.power_up(tmp_path, 5.0)
+        measure.keeper_state(tmp_path, 5.0)
 
 
 # PMUT pins, wells and the charger's ranges

@@ -548,11 +548,11 @@ def shifter_edges(folder, vdd5, vdd18):
     return figures
 
 
-def power_up(folder, vdd5, window=1e-6):
+def keeper_state(folder, vdd5, window=1e-6):
     """State and supply current at the end of a power-up run. Each node low_X must end at ground
     and its partner high_X at vdd5; the figures are the worst node of each kind over the last
     window, and the current is the mean drawn from both supplies over it."""
-    data = read_table(Path(folder) / "power_up.txt")
+    data = read_table(Path(folder) / "keeper_state.txt")
     time = data["time"]
     start = time[-1] - window
     if start < time[0]:
@@ -622,7 +622,7 @@ def saves(texts, bench="system"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one SUCRE bench run.")
-    parser.add_argument("bench", choices=["tx_edge", "spike", "system", "idle", "powerup", "shifter_edges", "power_up", "saves"])
+    parser.add_argument("bench", choices=["tx_edge", "spike", "system", "idle", "powerup", "shifter_edges", "keeper_state", "saves"])
     parser.add_argument("paths", nargs="+", help="the run folder, or for saves the deck and its netlist files")
     parser.add_argument("--vdd5", type=float)
     parser.add_argument("--vdd18", type=float, default=1.8)

@@ -15,6 +15,6 @@ cout_chg out_chg 0 1p
 set wr_singlescale
 set wr_vecnames
 tran 1n 40u 0 20n
-wrdata power_up.txt v(low_shunt) v(high_shunt) v(low_chg) v(high_chg) v(vdd5) i(vdd5) i(vdd18)
+wrdata keeper_state.txt v(low_shunt) v(high_shunt) v(low_chg) v(high_chg) v(vdd5) i(vdd5) i(vdd18)
 .endc
 .end

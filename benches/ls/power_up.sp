@@ -20,6 +20,6 @@ cout_chg out_chg 0 1p
 set wr_singlescale
 set wr_vecnames
 tran 1n 110u 0 20n
-wrdata power_up.txt v(low_true) v(high_true) v(low_chg) v(high_chg) v(out_true) v(out_chg) v(vdd5) i(vdd5) i(vdd18)
+wrdata keeper_state.txt v(low_true) v(high_true) v(low_chg) v(high_chg) v(out_true) v(out_chg) v(vdd5) i(vdd5) i(vdd18)
 .endc
 .end

@@ -13,6 +13,6 @@ xkeep_chg low_chg high_chg vss sucre_keep
 set wr_singlescale
 set wr_vecnames
 tran 1n 60u 0 20n
-wrdata power_up.txt v(low_true) v(high_true) v(low_chg) v(high_chg) v(vdd5) i(vdd5) i(vdd18)
+wrdata keeper_state.txt v(low_true) v(high_true) v(low_chg) v(high_chg) v(vdd5) i(vdd5) i(vdd18)
 .endc
 .end
