@@ -114,7 +114,8 @@ there is one.
        for its first 28 minutes), and that of 34fde8d took 32.9 minutes. A system run took about
        10 minutes. With the keepers, the soft exit and the power-up bench (12 more runs of about
        1.5 minutes each), the clean-clone ``.ci/run`` of 7a388de took 21.6 minutes (8 cores,
-       empty HOME, nothing else running): the spec check 1042 s and the faults 90 s.
+       empty HOME, nothing else running): the spec check 1042 s and the faults 90 s. That of
+       e0673ae took 20.4 minutes the same way, with the same figures.
    * - R2-1
      - At count 5 with tx_ready high, tx_req falls just before a clock edge and the pulser,
        never told to stop, starts a 500 ns pulse 10 ns later. The synchronised pin bits still
