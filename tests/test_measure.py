@@ -398,7 +398,7 @@ def powerup_vectors(order, current=1.5e-6, g_p=0.2, g_n=0.3, state=None, vdd5=5.
               "xdut.xtx_p_g": 0.0, "xdut.xtx_n_g": 0.0}
     vectors = {"time": time, "vdd5": vdd5 * supply5, "vdd18": vdd18 * supply18, "rst_n": 0 * time,
                "i(vdd5)": -drawn, "xdut.chg": np.where(absent, 4.6 * supply5, 0.0)}
-    for node in measure.POWERUP_PINS:
+    for node in measure.PINS_AND_WELLS:
         vectors[node.replace("xtx_p.", "xtx_p_").replace("xtx_n.", "xtx_n_")] = 0 * time
     for node, level in levels.items():
         up, gone = (state or {}).get(node, level), (off_state or {}).get(node, (state or {}).get(node, level))

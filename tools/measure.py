@@ -376,15 +376,18 @@ def system(folder, vdd5, vdd18):
     dips = [window_min(time, vector(vectors, f"xdut.xtx_{side}.g"), time[0], time[-1]) for side in "pn"]
     figures["g_dip_mv"] = max(0.0, -worst(dips, min)) * 1e3
 
-    figures["pin_undershoot_v"] = undershoot(vectors, [f"pmut{side}" for side in "pn"]
-                                             + [f"xdut.xtx_{side}.pw" for side in "pn"])
+    figures["pin_undershoot_v"] = undershoot(vectors)
     figures |= charger_ranges(vectors)
 
     figures |= sequencer_timing(time, vectors, vdd18)
     return figures
 
 
-def undershoot(vectors, nodes):
+# PMUT pins and TX wells, whose n+ diffusions inject into the substrate below ground
+PINS_AND_WELLS = ["pmutp", "pmutn", "xdut.xtx_p.pw", "xdut.xtx_n.pw"]
+
+
+def undershoot(vectors, nodes=PINS_AND_WELLS):
     """Most negative voltage of any of the nodes over the whole run."""
     time = vector(vectors, "time")
     return worst((window_min(time, vector(vectors, node), time[0], time[-1]) for node in nodes), min)
@@ -420,7 +423,6 @@ def idle(folder, vdd18):
 # Count 1: shunt, series switch and well switch on, bootstrap discharged
 POWERUP_HIGH = {"shunt_gate": "xdut.shunt_gate", "series_gate": "xdut.rx_gate", "well_gate": "xdut.well_gate"}
 POWERUP_LOW = {"g_p": "xdut.xtx_p.g", "g_n": "xdut.xtx_n.g"}
-POWERUP_PINS = ["pmutp", "pmutn", "xdut.xtx_p.pw", "xdut.xtx_n.pw"]
 
 
 def supply_order(vectors, first, second, levels):
@@ -443,11 +445,11 @@ def powerup_absent(vectors, vdd5, vdd18, settle=1e-6):
     if absent_end - settle < arrived:
         raise MeasureError(f"vdd18 starts {(absent_end - arrived) * 1e6:.3g} us after vdd5 arrives, "
                            f"within the {settle * 1e6:g} us window")
-    gone = switched_off(vectors, vdd18)
+    falling, gone = switched_off(vectors, vdd18)
     if time[-1] - settle < gone:
         raise MeasureError(f"the run ends {(time[-1] - gone) * 1e6:.3g} us after vdd18 is gone, "
                            f"within the {settle * 1e6:g} us window")
-    spans = [(time[0], absent_end), (_last_crossing(time, vector(vectors, "vdd18"), 0.99 * vdd18, gone, False), time[-1])]
+    spans = [(time[0], absent_end), (falling, time[-1])]
     supply = vector(vectors, "i(vdd5)")
     current = worst(-window_mean(time, supply, end - settle, end) for _, end in spans)
     gate = worst(window_max(time, vector(vectors, node), begin, end) for node in POWERUP_LOW.values() for begin, end in spans)
@@ -456,10 +458,11 @@ def powerup_absent(vectors, vdd5, vdd18, settle=1e-6):
 
 
 def switched_off(vectors, vdd18):
-    """Moment at which vdd18, once up, has fallen back below 1 % of its level."""
+    """(start of the fall below 99 %, moment below 1 %) of vdd18 switched off once it was up."""
     time, supply = vector(vectors, "time"), vector(vectors, "vdd18")
     arrived = crossing(time, supply, 0.99 * vdd18, time[0], True)
-    return crossing(time, supply, 0.01 * vdd18, arrived, False)
+    gone = crossing(time, supply, 0.01 * vdd18, arrived, False)
+    return _last_crossing(time, supply, 0.99 * vdd18, gone, False), gone
 
 
 def powerup_state(vectors, vdd5, vdd18, end=None, window=0.5e-6, vdd18_up=True):
@@ -497,8 +500,7 @@ def powerup(folder, vdd5, vdd18):
 
     # count 1 with both supplies up in either order, and in the vdd5 first run once more after
     # vdd18 is switched off again
-    time = vector(runs["vdd5"], "time")
-    falling = _last_crossing(time, vector(runs["vdd5"], "vdd18"), 0.99 * vdd18, switched_off(runs["vdd5"], vdd18), False)
+    falling, _ = switched_off(runs["vdd5"], vdd18)
     checks = {"vdd5_first": (runs["vdd5"], falling, True), "vdd18_first": (runs["vdd18"], None, True),
               "vdd18_off": (runs["vdd5"], None, False)}
     faults = 0
@@ -508,9 +510,7 @@ def powerup(folder, vdd5, vdd18):
         figures |= {f"{case}_{name}_v": level for name, level in state.items()}
     figures["state_faults"] = faults
 
-    # lowest PMUT pin or well, against substrate injection from their n+ diffusions
-    figures["pin_min_v"] = worst((window_min(vector(vectors, "time"), vector(vectors, node), 0.0, np.inf)
-                                  for vectors in runs.values() for node in POWERUP_PINS), min)
+    figures["pin_min_v"] = worst((undershoot(vectors) for vectors in runs.values()), min)
 
     devices = mosfets((folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text(), "xdut")
     stresses = {order: oxide(vectors, devices) for order, vectors in runs.items()}
