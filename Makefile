@@ -43,23 +43,29 @@ build/layout/%.gds: layout/%.tcl
 
 build/layout/sucre_core.gds: $(CELLS:%=build/layout/%.gds)
 
-rtl: build/rtl/sucre_seq.vvp
+# the single channel's sequencer and the multiplexer's
+SEQUENCERS := sucre_seq sucre_mux_seq
 
-build/rtl/sucre_seq.vvp: rtl/sucre_seq.sv
+rtl: $(SEQUENCERS:%=build/rtl/%.vvp)
+
+build/rtl/%.vvp: rtl/%.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-synth: build/rtl/sucre_seq_cells.spice
+synth: $(SEQUENCERS:%=build/rtl/%_cells.spice)
 
-build/rtl/sucre_seq_syn.v: rtl/sucre_seq.sv
+build/rtl/%_syn.v: rtl/%.sv
 	@mkdir -p $(@D)
-	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top sucre_seq -flatten; \
+	TMPDIR=/tmp yosys -q -l build/rtl/$*_synth.log -p "read_slang $<; synth -top $* -flatten; \
 	    dfflibmap -liberty $(HD_LIB); abc -liberty $(HD_LIB) -dont_use *lpflow* -dont_use *probe*; opt_clean; \
 	    hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	    splitnets -ports; opt_clean -purge; insbuf -buf sky130_fd_sc_hd__buf_1 A X; \
 	    stat -liberty $(HD_LIB); write_verilog -noattr -noexpr $@"
 
-build/rtl/sucre_seq_cells.spice: build/rtl/sucre_seq_syn.v tools/cells_to_spice.py
+# The gate-level netlists also feed the logic runs, so make keeps them.
+.PRECIOUS: build/rtl/%_syn.v
+
+build/rtl/%_cells.spice: build/rtl/%_syn.v tools/cells_to_spice.py
 	$(PYTHON) tools/cells_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
 
 # Behavioural model for ngspice (pre_osdi)

@@ -35,7 +35,7 @@ def convert(verilog, ports):
     for direction, width, names in re.findall(r"\b(input|output)\s+(\[\d+:\d+\])?\s*([^;]+);", body):
         if width:
             raise ValueError(f"bus port {names.strip()}; split the ports in synthesis")
-        pins += [pin.strip() for pin in names.split(",")]
+        pins += [bit(pin) for pin in names.split(",")]
 
     lines = [f".subckt {name}_cells {' '.join(pins)} vdd18 vss"]
     instances = re.findall(r"\b(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\)\s*;", body, re.S)
