@@ -155,6 +155,7 @@ check: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/sucre_core.toml
 	signoff run signoff/sucre.toml
+	signoff run signoff/sucre_mux.toml
 
 # The system bench saves only the IP's MOSFET terminals and its own probes.
 build/system_save.spice: benches/system.sp cells/sucre_core.spice $(NETLISTS) tools/measure.py | python-packages

@@ -1,0 +1,71 @@
+# Four-to-one PMUT multiplexer
+
+The wearable chip has sixteen PMUTs and four front ends, so each pulser and each front end serves
+four PMUTs ("A High-Voltage Differential SPDT T/R Switch for Ultrasound Systems", Section
+III). sucre_mux4 does that with four SUCRE switch cores. Their pulser pins join one pulser pair
+(the TX bus), their RX pins join one front-end pair (the RX bus), and every core keeps its own
+PMUT pair. The cores are the drawn and extracted single-channel core, unchanged. What is new is
+the top netlist (`cells/sucre_mux4.spice`) and the sequencer (`rtl/sucre_mux_seq.sv`).
+
+```
+            txp, txn (TX bus) ──┬────────┬────────┬────────┐
+                             core 0   core 1   core 2   core 3 ── pmut3p, pmut3n
+                                └────────┴────────┴────────┴── rxp, rxn (RX bus)
+  sel[1:0], tx_req, clk, rst_n ─► mux sequencer ─► 4 x (shunt_on, rx_on, well_rx, boot_dis, boot_chg)
+                                       ▲ pmut_low_p, pmut_low_n of the active core
+```
+
+One core is active and walks the counts of the single channel (see the datasheet, Modes). The
+other three are parked. A parked core has its TX switch off with G and the p-well held at ground,
+and its series and shunt switches off, so its PMUT pins float and are held near ground by
+junction leakage. Each core keeps its own five control lines. The active core's shunt alone
+holds the RX bus in transmit, so the spike on the bus is that of the single channel, and four
+shunts never switch together.
+
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| txp, txn | input | 0 to vdd5 | pulser, 50 Ω source, 20 ns edges |
+| pmut0p to pmut3p, pmut0n to pmut3n | inout | 0 to vdd5 | four PMUTs, 20 pF each electrode |
+| rxp, rxn | output | 0 to 1.8 V | one front end, 2 pF each, biased at 0.9 V by the front end |
+| sel[1:0] | input | 1.8 V | the PMUT to use |
+| tx_req | input | 1.8 V | high requests transmit on the selected PMUT |
+| clk | input | 1.8 V | 50 MHz |
+| rst_n | input | 1.8 V | asynchronous reset, low active |
+| tx_ready | output | 1.8 V | the selected core is in transmit with its bootstrap charged |
+| vdd18, vdd5, vss | supply | | 1.8 V and 5 V, each within 10 % |
+
+## States
+
+| Core state | shunt_on | rx_on | well_rx | boot_dis | boot_chg |
+|---|---|---|---|---|---|
+| active | by count | by count | by count | by count | by count |
+| parked | 0 | 0 | 1 | 1 | 0 |
+
+sel passes a two-flop synchroniser and is taken only when two successive synchronised samples
+agree. A two-bit change whose bits straddle a clock edge (01 to 10 seen as 11 for one cycle)
+therefore never selects a third core.
+
+## Changing the PMUT
+
+A change is made only from receive. When the taken sel differs from the active core, the
+counter first goes down to receive, through the ring-down hold if it was in transmit. From
+receive it climbs to count 2 (shunt on, series switch off). The new core then joins at count 2
+with its shunt on, so both shunts hold the bus through the handover, and one dwell later the old
+core parks. The new core then steps down through count 1, where its series switch and shunt
+are both on and ground its PMUT pins, to receive. If a request is waiting, the new core climbs
+to transmit from count 2 instead. tx_ready stays low unless the active core equals the taken
+sel.
+
+A reset puts every core at count 1 at once, so every PMUT is grounded through its series switch
+and its shunt. After the release, the cores other than the selected one step to count 2 and
+then park, one dwell each, while the active core holds count 1. The active core then steps to
+receive after its ring-down hold, or climbs to transmit for a request.
+
+## Host rules
+
+The single channel's pulser rules hold (see the datasheet, Pulser interface). In addition, sel
+must be stable from four clock cycles before tx_req rises until tx_req falls. A sel that changes
+while tx_req is high is still obeyed, but only after the active core has left transmit, and
+tx_ready is low meanwhile.
