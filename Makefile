@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check shifter-runs clean model-ron model-spike plots python-packages plot-packages
 
-all: python-packages netlists layout rtl synth flow model build/system_save.spice build/powerup_save.spice
+all: python-packages netlists layout rtl synth flow mux-flow model build/system_save.spice build/powerup_save.spice
 
 # Python packages from requirements.txt, installed only when one is missing
 python-packages:
@@ -85,6 +85,18 @@ $(FLOW_DRC) $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.gds &: rtl/sucre_s
 	@mkdir -p build
 	flow/run.sh > build/flow.log 2>&1 || (tail -30 build/flow.log; exit 1)
 
+# The multiplexer's sequencer through the same flow, into build/flow_mux.
+MUX_FLOW_RESULTS := build/flow_mux/results/sky130hd/sucre_mux_seq/base
+MUX_FLOW_DRC := build/flow_mux/reports/sky130hd/sucre_mux_seq/base/6_drc.lyrdb
+
+.PHONY: mux-flow mux-logic
+
+mux-flow: $(MUX_FLOW_DRC)
+
+$(MUX_FLOW_DRC) $(MUX_FLOW_RESULTS)/6_final.v $(MUX_FLOW_RESULTS)/6_final.gds &: rtl/sucre_mux_seq.sv flow/config.mk flow/sucre_seq.sdc flow/run.sh
+	@mkdir -p build
+	flow/run.sh sucre_mux_seq build/flow_mux > build/flow_mux.log 2>&1 || (tail -30 build/flow_mux.log; exit 1)
+
 # Datasheet curves from the tt run folders of a whole sign-off run and the model's RX sweep,
 # outside all.
 plots: plot-packages
@@ -92,6 +104,10 @@ plots: plot-packages
 
 # The committed picture of the routed sequencer, outside all.
 doc/sequencer_layout.png: $(FLOW_RESULTS)/6_final.gds tools/layout_png.py
+	$(PYTHON) tools/layout_png.py --metal $< $@
+
+# The committed picture of the multiplexer's routed sequencer, outside all.
+doc/mux_sequencer_layout.png: $(MUX_FLOW_RESULTS)/6_final.gds tools/layout_png.py
 	$(PYTHON) tools/layout_png.py --metal $< $@
 
 # Self-checking sequencer testbench, on the RTL, the synthesised cells and the routed netlist.
@@ -106,6 +122,19 @@ logic: build/rtl/sucre_seq_syn.v $(FLOW_RESULTS)/6_final.v
 	    $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v $(FLOW_RESULTS)/6_final.v rtl/sucre_seq_tb.sv
 	@vvp -n build/logic/routed.vvp > build/logic/routed.log; grep -h '^failures' build/logic/routed.log | sed 's/^/routed netlist run: /'
 	@$(PYTHON) tools/logic_failures.py build/logic/rtl.log build/logic/cells.log build/logic/routed.log
+
+# The multiplexer's sequencer testbench, on the same three netlists. Yosys's netlist has one port a bit.
+mux-logic: build/rtl/sucre_mux_seq_syn.v $(MUX_FLOW_RESULTS)/6_final.v
+	@mkdir -p build/mux_logic
+	@iverilog -g2012 -o build/mux_logic/rtl.vvp rtl/sucre_mux_seq.sv rtl/sucre_mux_seq_tb.sv
+	@vvp -n build/mux_logic/rtl.vvp > build/mux_logic/rtl.log; grep -h '^failures' build/mux_logic/rtl.log | sed 's/^/rtl run: /'
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -DSPLIT_PORTS -o build/mux_logic/cells.vvp \
+	    $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v build/rtl/sucre_mux_seq_syn.v rtl/sucre_mux_seq_tb.sv
+	@vvp -n build/mux_logic/cells.vvp > build/mux_logic/cells.log; grep -h '^failures' build/mux_logic/cells.log | sed 's/^/cell netlist run: /'
+	@iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -o build/mux_logic/routed.vvp \
+	    $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v $(MUX_FLOW_RESULTS)/6_final.v rtl/sucre_mux_seq_tb.sv
+	@vvp -n build/mux_logic/routed.vvp > build/mux_logic/routed.log; grep -h '^failures' build/mux_logic/routed.log | sed 's/^/routed netlist run: /'
+	@$(PYTHON) tools/logic_failures.py build/mux_logic/rtl.log build/mux_logic/cells.log build/mux_logic/routed.log
 
 test: python-packages model
 	$(PYTHON) -m pytest -q tests

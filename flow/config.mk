@@ -1,10 +1,11 @@
-# SUCRE sequencer on the stock ORFS flow, sky130hd
-export DESIGN_NAME = sucre_seq
+# SUCRE sequencers on the stock ORFS flow, sky130hd, one design a run (flow/run.sh sets it)
+SUCRE_DESIGN ?= sucre_seq
+export DESIGN_NAME = $(SUCRE_DESIGN)
 export PLATFORM = sky130hd
 
 SUCRE_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
-export VERILOG_FILES = $(SUCRE_ROOT)/rtl/sucre_seq.sv
+export VERILOG_FILES = $(SUCRE_ROOT)/rtl/$(DESIGN_NAME).sv
 export SDC_FILE = $(SUCRE_ROOT)/flow/sucre_seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -1,4 +1,4 @@
-"""Figures of the sequencer's ORFS run: python3 flow/flow_figures.py [build/flow]."""
+"""Figures of a sequencer's ORFS run: python3 flow/flow_figures.py [build/flow] [--design sucre_seq]."""
 
 import argparse
 import json
@@ -15,7 +15,6 @@ CORNER_TCL = ROOT / "flow" / "flow_corner.tcl"
 DESIGN = "sucre_seq"
 PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
-SOURCES = ("rtl/sucre_seq.sv", "flow/sucre_seq.sdc", "flow/config.mk")
 
 # Slacks beyond this are the timer's infinity, so nothing was timed.
 UNTIMED_NS = 1e6
@@ -136,15 +135,20 @@ def check_fresh(outputs, sources):
     newest = max(Path(source).stat().st_mtime for source in sources)
     for path in outputs:
         if not path.is_file():
-            raise FlowError(f"{path} is missing: run make flow")
+            raise FlowError(f"{path} is missing: run the flow")
         if path.stat().st_mtime < newest:
-            raise FlowError(f"{path} is older than the sources: run make flow")
+            raise FlowError(f"{path} is older than the sources: run the flow again")
 
 
-def measure(work, sources, openroad="openroad"):
-    results = work / "results" / PLATFORM / DESIGN / "base"
-    reports = work / "reports" / PLATFORM / DESIGN / "base"
-    logs = work / "logs" / PLATFORM / DESIGN / "base"
+def sources_of(design):
+    """The files that a run of the design depends on."""
+    return [ROOT / "rtl" / f"{design}.sv", ROOT / "flow" / "sucre_seq.sdc", ROOT / "flow" / "config.mk"]
+
+
+def measure(work, sources, openroad="openroad", design=DESIGN):
+    results = work / "results" / PLATFORM / design / "base"
+    reports = work / "reports" / PLATFORM / design / "base"
+    logs = work / "logs" / PLATFORM / design / "base"
     outputs = [results / name for name in ("6_final.odb", "6_final.sdc", "6_final.spef", "6_final.gds")]
     outputs += [reports / "5_route_drc.rpt", reports / "6_drc.lyrdb", logs / "5_2_route.json", logs / "6_report.log"]
     check_fresh(outputs, sources)
@@ -152,7 +156,7 @@ def measure(work, sources, openroad="openroad"):
     figures = {
         "route_drc": route_violations(read_text(reports / "5_route_drc.rpt"),
                                       read_text(logs / "5_2_route.json")),
-        "klayout_drc": klayout_violations(read_text(reports / "6_drc.lyrdb")),
+        "klayout_drc": klayout_violations(read_text(reports / "6_drc.lyrdb"), design),
     }
 
     by_corner = {}
@@ -171,12 +175,13 @@ def measure(work, sources, openroad="openroad"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="DRC counts and worst slacks of the sequencer's flow run")
+    parser = argparse.ArgumentParser(description="DRC counts and worst slacks of a sequencer's flow run")
     parser.add_argument("work", nargs="?", default="build/flow", help="the flow's WORK_HOME")
+    parser.add_argument("--design", default=DESIGN, help="the top module, which names the RTL file")
     parser.add_argument("--openroad", default="openroad")
     args = parser.parse_args(argv)
     try:
-        figures = measure(Path(args.work).resolve(), [ROOT / source for source in SOURCES], args.openroad)
+        figures = measure(Path(args.work).resolve(), sources_of(args.design), args.openroad, args.design)
     except FlowError as error:
         print(f"flow figures: {error}", file=sys.stderr)
         return 1

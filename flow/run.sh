@@ -1,9 +1,11 @@
 #!/usr/bin/env bash
-# Stock ORFS flow on the sequencer, synthesis to GDS, then the flow's KLayout DRC.
+# Stock ORFS flow on a sequencer, synthesis to GDS, then the flow's KLayout DRC.
+# flow/run.sh [design [work folder]], sucre_seq into build/flow by default.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work="$root/build/flow"
+design=${1:-sucre_seq}
+work="$root/${2:-build/flow}"
 
 : "${FLOW_HOME:=/opt/orfs/flow}"
 : "${PDK_ROOT:=/opt/pdk}"
@@ -13,10 +15,11 @@ export FLOW_HOME PDK_ROOT
 rm -rf "$work"
 mkdir -p "$work"
 
-# The flow leaves scratch files in its working folder, so it runs from build/flow.
+# The flow leaves scratch files in its working folder, so it runs from the work folder.
 cd "$work"
 make -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/flow/config.mk" \
+    SUCRE_DESIGN="$design" \
     WORK_HOME="$work" \
     NUM_CORES=2 \
     OPENROAD_EXE="$(command -v openroad)" \

@@ -8,7 +8,8 @@
 // shunt on, the old core parks one dwell later, and the new core then walks
 // down through count 1 (or up, for a request waiting on it). A reset puts
 // every core at count 1; after its release the cores other than the selected
-// one step to count 2 and park before the active core leaves count 1.
+// one step to count 2 and park before the active core leaves count 1. tx_ready
+// is high only while the active core is the one that sel names.
 
 `timescale 1ns / 1ps
 
@@ -77,27 +78,31 @@ module sucre_mux_seq (
             low_n_sync   <= {low_n_sync[0], pmut_low_n[active]};
         end
 
-    // sel runs on rst_n, so its synchroniser is full by the time reset_sync
-    // rises. A bit pair skewed across an edge differs between two samples and
-    // is not taken.
+    // sel takes a value only when two synchronised samples agree, so a bit
+    // pair skewed across an edge is never taken. The comparison waits one
+    // cycle after reset_sync rises, because until then sel_last still holds
+    // its reset value and would pass a single sample of 00.
+    logic sel_filled;
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            sel_meta  <= 2'b00;
-            sel_now   <= 2'b00;
-            sel_last  <= 2'b00;
-            sel_taken <= 2'b00;
-            sel_valid <= 1'b0;
+            sel_meta   <= 2'b00;
+            sel_now    <= 2'b00;
+            sel_last   <= 2'b00;
+            sel_taken  <= 2'b00;
+            sel_valid  <= 1'b0;
+            sel_filled <= 1'b0;
         end else begin
-            sel_meta <= sel;
-            sel_now  <= sel_meta;
-            sel_last <= sel_now;
-            if (reset_sync && sel_now == sel_last) begin
+            sel_meta   <= sel;
+            sel_now    <= sel_meta;
+            sel_last   <= sel_now;
+            sel_filled <= reset_sync;
+            if (sel_filled && sel_now == sel_last) begin
                 sel_taken <= sel_now;
                 sel_valid <= 1'b1;
             end
         end
 
-    logic request, request_last, pins_low;
+    logic request, pins_low;
     assign request  = request_sync[1];
     assign pins_low = low_p_sync[1] & low_n_sync[1];
 
@@ -231,8 +236,9 @@ module sucre_mux_seq (
             ready       <= 1'b0;
         end
 
-    // The pulser must not start a pulse once tx_req has fallen, so tx_ready
-    // follows the raw request down without waiting for the synchroniser.
-    assign tx_ready = ready & tx_req;
+    // The pulser must not start a pulse once tx_req has fallen or sel has moved
+    // off the active core, so tx_ready follows the raw request and the raw sel
+    // down without waiting for the synchronisers.
+    assign tx_ready = ready & tx_req & (sel == active);
 
 endmodule

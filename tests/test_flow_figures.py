@@ -127,15 +127,15 @@ def test_negative_slack_is_the_worst():
 
 # whole run, on a made-up flow tree and a stand-in for OpenROAD
 
-def make_tree(work, route_count=0):
-    base = Path(flow_figures.PLATFORM) / flow_figures.DESIGN / "base"
+def make_tree(work, route_count=0, design=flow_figures.DESIGN):
+    base = Path(flow_figures.PLATFORM) / design / "base"
     results, reports, logs = (work / kind / base for kind in ("results", "reports", "logs"))
     for folder in (results, reports, logs):
         folder.mkdir(parents=True)
     for name in ("6_final.odb", "6_final.sdc", "6_final.spef", "6_final.gds"):
         (results / name).write_text("stand-in\n")
     (reports / "5_route_drc.rpt").write_text(ROUTE_REPORT if route_count else "")
-    (reports / "6_drc.lyrdb").write_text(DRC_TWO)
+    (reports / "6_drc.lyrdb").write_text(DRC_TWO.replace("<top-cell>sucre_seq", f"<top-cell>{design}"))
     (logs / "5_2_route.json").write_text(metrics(route_count))
     (logs / "6_report.log").write_text(REPORT_LOG)
     return work
@@ -207,4 +207,45 @@ def test_outputs_older_than_the_rtl_fail(tmp_path, source):
 
 def test_main_exits_non_zero_without_a_flow_run(tmp_path, capsys):
     assert flow_figures.main([str(tmp_path / "nothing")]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# the multiplexer's sequencer, through the same script
+
+MUX = "sucre_mux_seq"
+
+
+def test_sources_follow_the_design():
+    names = [str(path.relative_to(flow_figures.ROOT)) for path in flow_figures.sources_of(MUX)]
+    assert names == ["rtl/sucre_mux_seq.sv", "flow/sucre_seq.sdc", "flow/config.mk"]
+
+
+def test_klayout_report_of_the_named_design():
+    report = DRC_TWO.replace("<top-cell>sucre_seq", f"<top-cell>{MUX}")
+    assert flow_figures.klayout_violations(report, MUX) == 2
+    with pytest.raises(FlowError):
+        flow_figures.klayout_violations(DRC_TWO, MUX)
+
+
+def test_whole_run_of_the_multiplexer_known_answer(tmp_path, source):
+    work = make_tree(tmp_path / "flow_mux", design=MUX)
+    openroad = stand_in_openroad(tmp_path, {"ss_100C": corner_output(2.5, 0.3, 0),
+                                            "ff_n40C": corner_output(4.0, 0.12, 0)})
+    figures = flow_figures.measure(work, [source], openroad, MUX)
+    assert figures["violations"] == 2
+    assert figures["setup_slack_ns"] == pytest.approx(2.5)
+    assert figures["hold_slack_ns"] == pytest.approx(0.12)
+
+
+def test_a_run_of_one_design_read_as_the_other_fails(tmp_path, source):
+    work = make_tree(tmp_path / "flow_mux", design=MUX)
+    with pytest.raises(FlowError):
+        flow_figures.measure(work, [source], "false")
+    work = make_tree(tmp_path / "flow")
+    with pytest.raises(FlowError):
+        flow_figures.measure(work, [source], "false", MUX)
+
+
+def test_main_fails_for_a_design_without_rtl(tmp_path, capsys):
+    assert flow_figures.main([str(tmp_path), "--design", "no_such_sequencer"]) == 1
     assert capsys.readouterr().out == ""
