@@ -454,7 +454,7 @@ module sucre_mux_seq_tb;
                 end
                 default: ;
             endcase
-            // Off the edge, a phase keeps clear of the sampling instant.
+            // A phase off the edge is taken 0.25 ns early, clear of the sampling instant.
             @(posedge clk);
             #(phase == 0 ? 0.0 : phase - 0.25) rst_n = 1'b0;
             #1 for (int c = 0; c < 4; c++)
