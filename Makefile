@@ -12,7 +12,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check shifter-runs clean model-ron model-spike plots python-packages plot-packages
 
-all: python-packages netlists layout rtl synth flow model build/system_save.spice build/powerup_save.spice
+all: python-packages netlists layout rtl synth flow model build/system_save.spice build/powerup_save.spice \
+    build/mux_transmit_save.spice build/mux_select_save.spice
 
 # Python packages from requirements.txt, installed only when one is missing
 python-packages:
@@ -163,3 +164,7 @@ build/system_save.spice: benches/system.sp cells/sucre_core.spice $(NETLISTS) to
 # The power-up bench saves the same terminals, the supplies and the vdd5 current.
 build/powerup_save.spice: benches/powerup.sp cells/sucre_core.spice $(NETLISTS) tools/measure.py | python-packages
 	$(PYTHON) tools/measure.py saves --probes powerup benches/powerup.sp cells/sucre_core.spice $(NETLISTS) > $@
+
+# The multiplexer's benches save the four cores' MOSFET terminals and the top's pins and lines.
+build/mux_%_save.spice: benches/mux_%.sp cells/sucre_mux4.spice cells/sucre_core.spice $(NETLISTS) tools/measure.py | python-packages
+	$(PYTHON) tools/measure.py saves --probes mux --flat sucre_core $< cells/sucre_mux4.spice cells/sucre_core.spice $(NETLISTS) > $@

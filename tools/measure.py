@@ -79,15 +79,17 @@ def read_raw(path):
 
 def vector(vectors, name):
     """A saved vector by its schematic name. An extracted cell is flat, so xdut.xtx_p.g is then
-    saved as xdut.xtx_p_g, and that name is tried too."""
+    saved as xdut.xtx_p_g, or as xdut.xcore3.xtx_p_g where the cell is xcore3 inside xdut, and
+    those names are tried too."""
     name = name.lower()
     if name in ("0", "gnd"):
         return np.zeros_like(vectors["time"])
-    top, _, inner = name.partition(".")
-    flat = f"{top}.{inner.replace('.', '_')}" if inner else name
-    for key in (name, f"v({name})", flat, f"v({flat})"):
-        if key in vectors:
-            return vectors[key]
+    parts = name.split(".")
+    for depth in range(len(parts), 0, -1):
+        key = ".".join(parts[:depth - 1] + ["_".join(parts[depth - 1:])])
+        for key in (key, f"v({key})"):
+            if key in vectors:
+                return vectors[key]
     raise MeasureError(f"no vector {name}")
 
 
@@ -128,14 +130,20 @@ def edges(time, source, high):
         position = following[1]
 
 
-def high_spans(time, values, level):
-    """(rise, fall) of every span in which values stay above level; a span open at the end is left out."""
+def high_spans(time, values, level, open_end=False):
+    """(rise, fall) of every span in which values stay above level. A span still open at the end
+    of the run is left out, or with open_end ends there."""
     spans, position = [], float(time[0])
     while True:
         try:
             rise = crossing(time, values, level, position, True)
+        except MeasureError:
+            return spans
+        try:
             fall = crossing(time, values, level, rise, False)
         except MeasureError:
+            if open_end:
+                spans.append((rise, float(time[-1])))
             return spans
         spans.append((rise, fall))
         position = fall
@@ -247,15 +255,19 @@ def subcircuits(text):
     return found, top
 
 
-def mosfets(text, instance):
-    """(path, drain, gate, source, bulk) vector names of every kit MOSFET under the top-level instance."""
+def mosfets(text, instance, flat=()):
+    """(path, drain, gate, source, bulk) vector names of every kit MOSFET under the top-level
+    instance. Below an instance of a cell in flat the names are those of the extracted cell,
+    whose inner levels are joined by underscores."""
     found, top = subcircuits(text)
     chosen = [entry for entry in top if entry[0] == instance.lower()]
     if not chosen:
         raise MeasureError(f"no top-level instance {instance}")
     devices = []
 
-    def walk(name, nodes, model, path):
+    flat = {cell.lower() for cell in flat}
+
+    def walk(name, nodes, model, path, joiner="."):
         if MOSFET.fullmatch(model):
             if len(nodes) != 4:
                 raise MeasureError(f"{path}: a MOSFET with {len(nodes)} nodes")
@@ -269,9 +281,10 @@ def mosfets(text, instance):
         if len(ports) != len(nodes):
             raise MeasureError(f"{path}: {len(nodes)} nodes for the {len(ports)} ports of {model}")
         mapping = dict(zip(ports, nodes))
+        inner_joiner = "_" if joiner == "_" or model in flat else "."
         for child, child_nodes, child_model in inner:
-            named = [mapping.get(node, node if node in ("0", "gnd") else f"{path}.{node}") for node in child_nodes]
-            walk(child, named, child_model, f"{path}.{child}")
+            named = [mapping.get(node, node if node in ("0", "gnd") else f"{path}{joiner}{node}") for node in child_nodes]
+            walk(child, named, child_model, f"{path}{joiner}{child}", inner_joiner)
 
     name, nodes, model = chosen[0]
     walk(name, nodes, model, name)
@@ -314,15 +327,16 @@ def tx_edge(folder, vdd5):
     return {"von_v": worst(volts), "rise_ns": worst(rises) * 1e9}
 
 
-def spike_peaks(data, vdd5, settle=None):
-    """Peak of each RX output against every pulser edge of both sides, one edge each way per side,
-    within settle of each edge (by default, the least spacing of the edges)."""
+def spike_peaks(data, vdd5, settle=None, per_side=2):
+    """Peak of each RX output against every pulser edge of both sides, per_side edges on each side
+    (by default one each way), within settle of each edge (by default, the least spacing of the
+    edges)."""
     time = data["time"]
     moments = []
     for side in "pn":
         found = [start for start, _, _ in edges(time, vector(data, f"pulse_{side}"), vdd5)]
-        if len(found) != 2:
-            raise MeasureError(f"side {side}: {len(found)} pulser edges, expected one each way")
+        if len(found) != per_side:
+            raise MeasureError(f"side {side}: {len(found)} pulser edges, expected {per_side}")
         moments += found
     moments.sort()
     if settle is None:
@@ -340,38 +354,16 @@ def system(folder, vdd5, vdd18):
     folder = Path(folder)
     vectors = read_raw(folder / "system.raw")
     time = vector(vectors, "time")
-    request = vector(vectors, "tx_req_level")
-    ready = vector(vectors, "tx_ready")
     figures = {}
 
-    # every pulse starts with tx_ready high, as the interface demands
-    windows, violations = [], 0
-    for side in "pn":
-        for start, end, rising in _edge_windows(time, vector(vectors, f"pulse_{side}"), vdd5):
-            windows.append((side, start, end))
-            if rising and at(time, ready, start) < 0.5 * vdd18:
-                violations += 1
-    if violations:
-        raise MeasureError(f"{violations} pulses started without tx_ready; the bench breaks the interface")
-    if not windows:
-        raise MeasureError("the pulser never moved")
+    windows = pulse_windows(vectors, vdd5, vdd18)
     figures["tx_on_v"] = worst(
         window_max(time, np.abs(vector(vectors, f"tx{side}") - vector(vectors, f"pmut{side}")), start, end)
-        for side, start, end in windows)
+        for side, start, end, _ in windows)
 
-    # bootstrap from 1 us after each request until the request falls
-    requests = high_spans(time, request, 0.5 * vdd18)
-    if not requests:
-        raise MeasureError("tx_req never rose")
-    figures["boot_vgs_v"] = worst((
-        window_min(time, vector(vectors, f"xdut.xtx_{side}.g") - vector(vectors, f"pmut{side}"), rise + 1e-6, fall)
-        for rise, fall in requests for side in "pn"), min)
+    figures["boot_vgs_v"] = bootstrap_low(vectors, vdd18)
 
-    devices = mosfets((folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text(), "xdut")
-    volts, device, pair = oxide(vectors, devices)
-    figures["oxide_v"] = volts
-    figures["oxide_devices"] = len(devices)
-    print(f"largest oxide voltage on {device} ({pair})")
+    figures |= ip_oxide(folder, vectors)
 
     dips = [window_min(time, vector(vectors, f"xdut.xtx_{side}.g"), time[0], time[-1]) for side in "pn"]
     figures["g_dip_mv"] = max(0.0, -worst(dips, min)) * 1e3
@@ -381,6 +373,43 @@ def system(folder, vdd5, vdd18):
 
     figures |= sequencer_timing(time, vectors, vdd18)
     return figures
+
+
+def pulse_windows(vectors, vdd5, vdd18):
+    """(side, start, end, rising) of every pulser edge, with 10 ns after it. Every pulse must start
+    with tx_ready high, as the interface demands."""
+    time = vector(vectors, "time")
+    ready = vector(vectors, "tx_ready")
+    windows, violations = [], 0
+    for side in "pn":
+        for start, end, rising in _edge_windows(time, vector(vectors, f"pulse_{side}"), vdd5):
+            windows.append((side, start, end, rising))
+            if rising and at(time, ready, start) < 0.5 * vdd18:
+                violations += 1
+    if violations:
+        raise MeasureError(f"{violations} pulses started without tx_ready; the bench breaks the interface")
+    if not windows:
+        raise MeasureError("the pulser never moved")
+    return windows
+
+
+def bootstrap_low(vectors, vdd18, gate="xdut.xtx_{side}.g", pin="pmut{side}", delay=1e-6):
+    """Lowest G minus PMUT pin of either side from delay after each request until the request falls."""
+    time = vector(vectors, "time")
+    requests = high_spans(time, vector(vectors, "tx_req_level"), 0.5 * vdd18)
+    if not requests:
+        raise MeasureError("tx_req never rose and fell")
+    return worst((
+        window_min(time, vector(vectors, gate.format(side=side)) - vector(vectors, pin.format(side=side)), rise + delay, fall)
+        for rise, fall in requests for side in "pn"), min)
+
+
+def ip_oxide(folder, vectors):
+    """Oxide figure over every MOSFET under xdut, from the run's netlist, and the device that sets it."""
+    devices = mosfets((folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text(), "xdut")
+    volts, device, pair = oxide(vectors, devices)
+    print(f"largest oxide voltage on {device} ({pair})")
+    return {"oxide_v": volts, "oxide_devices": len(devices)}
 
 
 # PMUT pins and TX wells, whose n+ diffusions inject into the substrate below ground
@@ -393,22 +422,146 @@ def undershoot(vectors, nodes=PINS_AND_WELLS):
     return worst((window_min(time, vector(vectors, node), time[0], time[-1]) for node in nodes), min)
 
 
-def charger_ranges(vectors):
-    """MC of both TX halves against the range where its model holds (drain G, gate vdd5, source
-    boot_b, body vss). VGS is taken from whichever of G and boot_b is lower, since that one acts
-    as the source."""
+def charger_ranges(vectors, core="xdut"):
+    """MC of both TX halves of a core against the range where its model holds (drain G, gate vdd5,
+    source boot_b, body vss). VGS is taken from whichever of G and boot_b is lower, since that one
+    acts as the source."""
     time = vector(vectors, "time")
     gate = vector(vectors, "vdd5")
     body = vector(vectors, "vss")
     drain_source, body_source, gate_source = [], [], []
     for side in "pn":
-        drain = vector(vectors, f"xdut.xtx_{side}.g")
-        boot = vector(vectors, f"xdut.xtx_{side}.boot_b")
+        drain = vector(vectors, f"{core}.xtx_{side}.g")
+        boot = vector(vectors, f"{core}.xtx_{side}.boot_b")
         drain_source.append(window_max(time, drain - boot, time[0], time[-1]))
         body_source.append(window_min(time, body - boot, time[0], time[-1]))
         gate_source.append(window_max(time, gate - np.minimum(drain, boot), time[0], time[-1]))
     return {"charger_vds_v": worst(drain_source), "charger_vbs_v": worst(body_source, min),
             "charger_vgs_v": worst(gate_source)}
+
+
+# multiplexer
+
+CORES = range(4)
+MUX_PINS_AND_WELLS = [node for core in CORES for side in "pn" for node in (f"pmut{core}{side}", f"xdut.xcore{core}.xtx_{side}.pw")]
+
+
+def selected_core(vectors, moment, vdd18):
+    """The core that the sel pins point at, at a moment."""
+    time = vector(vectors, "time")
+    high, low = (at(time, vector(vectors, f"sel{bit}"), moment) > 0.5 * vdd18 for bit in (1, 0))
+    return 2 * high + low
+
+
+def sel_change(vectors, vdd18, start):
+    """First moment after start at which either sel pin crosses mid-rail."""
+    time = vector(vectors, "time")
+    moments = []
+    for bit in (1, 0):
+        for rising in (True, False):
+            try:
+                moments.append(crossing(time, vector(vectors, f"sel{bit}"), 0.5 * vdd18, start, rising))
+            except MeasureError:
+                pass
+    if not moments:
+        raise MeasureError("sel never changed")
+    return min(moments)
+
+
+def parked_spans(vectors, core, vdd18):
+    """(start, end) of every span in which a core is parked, which alone has its shunt and series
+    lines both low. The all-low lines before the sequencer's first clock are left out."""
+    time = vector(vectors, "time")
+    busy = np.maximum(vector(vectors, f"shunt_on{core}"), vector(vectors, f"rx_on{core}"))
+    return high_spans(time, vdd18 - busy, 0.5 * vdd18, open_end=True)
+
+
+def parked_pin(vectors, vdd18):
+    """Largest departure from ground of a parked core's PMUT pins, in volts, over every parked span."""
+    time = vector(vectors, "time")
+    found = []
+    for core in CORES:
+        for start, end in parked_spans(vectors, core, vdd18):
+            found += [window_max(time, np.abs(vector(vectors, f"pmut{core}{side}")), start, end) for side in "pn"]
+    if not found:
+        raise MeasureError("no core was parked")
+    return worst(found)
+
+
+# two pulse periods, so four pulser edges on each side
+TRANSMIT_EDGES = 4
+
+
+def mux_transmit(folder, vdd5, vdd18):
+    folder = Path(folder)
+    vectors = read_raw(folder / "mux_transmit.raw")
+    time = vector(vectors, "time")
+    request = crossing(time, vector(vectors, "tx_req_level"), 0.5 * vdd18, time[0], True)
+    core = selected_core(vectors, request, vdd18)
+    print(f"active core {core}")
+    figures = {}
+
+    windows = pulse_windows(vectors, vdd5, vdd18)
+    figures["tx_on_v"] = worst(
+        window_max(time, np.abs(vector(vectors, f"xdut.tx{core}{side}") - vector(vectors, f"pmut{core}{side}")), start, end)
+        for side, start, end, _ in windows)
+    figures["rise_ns"] = worst(
+        rise_time(time, vector(vectors, f"pmut{core}{side}"), 0.0, vdd5, start - 5e-9)
+        for side, start, _, rising in windows if rising) * 1e9
+
+    # The request comes long before count 5, so the window starts 1 us after it, as on the system bench.
+    figures["boot_vgs_v"] = bootstrap_low(vectors, vdd18, f"xdut.xcore{core}.xtx_{{side}}.g", f"pmut{core}{{side}}")
+
+    figures |= ip_oxide(folder, vectors)
+    figures["parked_pin_mv"] = parked_pin(vectors, vdd18) * 1e3
+    figures["bus_spike_mv"] = worst(spike_peaks(vectors, vdd5, 200e-9, TRANSMIT_EDGES).values()) * 1e3
+    figures["pin_undershoot_v"] = undershoot(vectors, MUX_PINS_AND_WELLS)
+    figures |= charger_ranges(vectors, f"xdut.xcore{core}")
+    return figures
+
+
+def served_faults(vectors, core, vdd5, vdd18, stray=0.05):
+    """Pulses that miss the selected core: each pulse must take that core's pin on its side to
+    within 10 % of vdd5, and no pin of another core on that side may pass stray during it. The
+    other side is left out, since its pulses run back to back with this side's."""
+    time = vector(vectors, "time")
+    windows = pulse_windows(vectors, vdd5, vdd18)
+    faults, pulses = 0, 0
+    for side in "pn":
+        rises = [start for edge_side, start, _, rising in windows if edge_side == side and rising]
+        falls = [end for edge_side, _, end, rising in windows if edge_side == side and not rising]
+        for rise in rises:
+            fall = min((end for end in falls if end > rise), default=None)
+            if fall is None:
+                raise MeasureError(f"a pulse on {side} at {rise * 1e6:.3g} us never ends")
+            pulses += 1
+            faults += window_max(time, vector(vectors, f"pmut{core}{side}"), rise, fall) < 0.9 * vdd5
+            faults += sum(window_max(time, np.abs(vector(vectors, f"pmut{other}{side}")), rise, fall) > stray
+                          for other in CORES if other != core)
+    if not pulses:
+        raise MeasureError("the pulser never rose")
+    return int(faults)
+
+
+def mux_select(folder, vdd5, vdd18):
+    folder = Path(folder)
+    vectors = read_raw(folder / "mux_select.raw")
+    time = vector(vectors, "time")
+    release = crossing(time, vector(vectors, "rst_n"), 0.5 * vdd18, time[0], True)
+    change = sel_change(vectors, vdd18, release)
+    first, second = selected_core(vectors, release, vdd18), selected_core(vectors, time[-1], vdd18)
+    if first == second:
+        raise MeasureError(f"sel ends on core {first}, where it started")
+    print(f"change from core {first} to core {second}")
+
+    figures = {"served_faults": served_faults(vectors, second, vdd5, vdd18)}
+    figures["parked_pin_mv"] = parked_pin(vectors, vdd18) * 1e3
+    figures |= ip_oxide(folder, vectors)
+    figures["pin_undershoot_v"] = undershoot(vectors, MUX_PINS_AND_WELLS)
+    parked = crossing(time, vector(vectors, f"shunt_on{first}"), 0.5 * vdd18, change, False)
+    figures["handover_us"] = (parked - change) * 1e6
+    figures["ready_us"] = (crossing(time, vector(vectors, "tx_ready"), 0.5 * vdd18, change, True) - change) * 1e6
+    return figures
 
 
 def idle(folder, vdd18):
@@ -603,16 +756,24 @@ def _last_crossing(time, values, level, before, rising):
     return _interpolate(time, values, level, candidates[-1])
 
 
+# a core's five control lines, in the sequencer's order
+CONTROL_LINES = ["shunt_on", "rx_on", "well_rx", "boot_dis", "boot_chg"]
+
 PROBES = {
     "system": ["pulse_p", "pulse_n", "txp", "txn", "pmutp", "pmutn", "rxp", "rxn", "tx_req_level", "tx_ready",
                "boot_dis", "boot_chg", "rx_on", "shunt_on", "rst_n"],
     "powerup": ["vdd5", "vdd18", "rst_n", "clk", "i(vdd5)"],
+    "mux": ["pulse_p", "pulse_n", "txp", "txn", "rxp", "rxn", "tx_req_level", "tx_ready", "rst_n", "sel1", "sel0"]
+    + [f"pmut{core}{side}" for core in CORES for side in "pn"]
+    + [f"xdut.tx{core}{side}" for core in CORES for side in "pn"]
+    + [f"{line}{core}" for core in CORES for line in CONTROL_LINES],
 }
 
 
-def saves(texts, bench="system"):
-    """.save cards for a bench: its probes and every terminal of the IP's MOSFETs."""
-    devices = mosfets("\n".join(texts), "xdut")
+def saves(texts, bench="system", flat=()):
+    """.save cards for a bench: its probes and every terminal of the IP's MOSFETs, named as in
+    the extracted cells listed in flat."""
+    devices = mosfets("\n".join(texts), "xdut", flat)
     nodes = list(dict.fromkeys(PROBES[bench] + [node for device in devices for node in device[1:] if node not in ("0", "gnd")]))
     cards = [node if node.startswith("i(") else f"v({node})" for node in nodes]
     lines = ["* Generated by tools/measure.py saves; do not edit."]
@@ -622,20 +783,22 @@ def saves(texts, bench="system"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one SUCRE bench run.")
-    parser.add_argument("bench", choices=["tx_edge", "spike", "system", "idle", "powerup", "shifter_edges", "keeper_state", "saves"])
+    parser.add_argument("bench", choices=["tx_edge", "spike", "system", "idle", "powerup", "shifter_edges", "keeper_state",
+                                          "mux_transmit", "mux_select", "saves"])
     parser.add_argument("paths", nargs="+", help="the run folder, or for saves the deck and its netlist files")
     parser.add_argument("--vdd5", type=float)
     parser.add_argument("--vdd18", type=float, default=1.8)
     parser.add_argument("--probes", choices=sorted(PROBES), default="system", help="for saves, the bench whose probes are saved")
+    parser.add_argument("--flat", action="append", default=[], help="for saves, a cell that is simulated as extracted")
     arguments = parser.parse_args(argv)
     try:
         if arguments.bench == "saves":
-            sys.stdout.write(saves((Path(name).read_text() for name in arguments.paths), arguments.probes))
+            sys.stdout.write(saves((Path(name).read_text() for name in arguments.paths), arguments.probes, arguments.flat))
             return 0
         if arguments.vdd5 is None or len(arguments.paths) != 1:
             raise MeasureError("a bench takes one run folder and --vdd5")
         folder = arguments.paths[0]
-        if arguments.bench in ("system", "powerup", "shifter_edges"):
+        if arguments.bench in ("system", "powerup", "shifter_edges", "mux_transmit", "mux_select"):
             figures = globals()[arguments.bench](folder, arguments.vdd5, arguments.vdd18)
         elif arguments.bench == "idle":
             figures = idle(folder, arguments.vdd18)

@@ -1,0 +1,378 @@
+"""Known-answer tests of the multiplexer's bench measurements."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import measure  # noqa: E402
+
+STEP = 0.5e-9
+VDD5 = 5.0
+VDD18 = 1.8
+EDGE = 25e-9
+
+# An extracted core reduced to its two TX switches, with flat inner names, and a top of four.
+CELLS = """* two TX switches, named as the extracted core names them
+.subckt sucre_core txp txn pmutp pmutn vss
+X0 txp xtx_p_g pmutp xtx_p_pw sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
+X1 txn xtx_n_g pmutn xtx_n_pw sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
+.ends
+"""
+TOP = """* four cores on one TX bus
+.subckt sucre_mux4 txp txn pmut0p pmut0n pmut1p pmut1n pmut2p pmut2n pmut3p pmut3n vss
+""" + "".join(f"xcore{core} tx{core}p tx{core}n pmut{core}p pmut{core}n vss sucre_core\n" for core in range(4)) + """.ends
+xdut txp txn pmut0p pmut0n pmut1p pmut1n pmut2p pmut2n pmut3p pmut3n vss sucre_mux4
+"""
+
+
+def ramp(time, start, duration, high=1.0):
+    return high * np.clip((time - start) / duration, 0.0, 1.0)
+
+
+def pulses(time, spans, high=VDD5, delay=0.0, durations=None):
+    """A train of trapezoids, one for each (rise, fall), with its edges delayed and lengthened."""
+    values = 0 * time
+    for index, (rise, fall) in enumerate(spans):
+        duration = durations[index] if durations else EDGE
+        values = values + ramp(time, rise + delay, duration, high) - ramp(time, fall + delay, duration, high)
+    return values
+
+
+def line(time, *spans):
+    """A 1.8 V line high over each (rise, fall), with 0.2 ns edges."""
+    values = 0 * time
+    for rise, fall in spans:
+        values = values + ramp(time, rise, 0.2e-9, VDD18) - ramp(time, fall, 0.2e-9, VDD18)
+    return values
+
+
+def bump(time, start, height, width=20e-9):
+    return height * ((time >= start) & (time < start + width))
+
+
+def write_run(folder, name, vectors):
+    names = ["time"] + [key for key in vectors if key != "time"]
+    table = np.column_stack([vectors[key] for key in names])
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    header += [f"\t{index}\t{key}\t{'time' if index == 0 else 'voltage'}" for index, key in enumerate(names)]
+    (folder / name).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+    (folder / "cells.spice").write_text(CELLS)
+    (folder / "run.sp").write_text(TOP)
+
+
+def controls(vectors, time, core, spans):
+    """The five lines of one core from the (shunt_on, rx_on) spans; the other three stay at their
+    parked levels, which no figure reads."""
+    shunt, series = spans
+    vectors[f"shunt_on{core}"] = line(time, *shunt)
+    vectors[f"rx_on{core}"] = line(time, *series)
+    vectors[f"well_rx{core}"] = line(time, (5e-9, time[-1] + 1))
+    vectors[f"boot_dis{core}"] = line(time, (5e-9, time[-1] + 1))
+    vectors[f"boot_chg{core}"] = 0 * time
+
+
+# transmit: reset, request on core 2, pulses from 1.2 us, request down at 3.3 us
+
+P_SPANS = [(1.2e-6, 1.7e-6), (2.2e-6, 2.7e-6)]
+N_SPANS = [(1.7e-6, 2.2e-6), (2.7e-6, 3.2e-6)]
+ACTIVE = 2
+
+
+def transmit_vectors(delays=(1e-9, 1e-9), durations=None, dips=(0.0, 0.0), parked=(0.02, 0.04),
+                     spikes=(10e-6, 15e-6), undershoot=0.25):
+    """Core 2 transmits with its pins delayed by delays (P, N) behind the pulser, its P pin's second
+    rise lengthened to durations, G above each pin by 4 V less dips, parked pins bumped by parked
+    (core 0 P, core 3 N), RX spikes after each edge, and a well dip while not parked."""
+    time = np.arange(0, 3.6e-6, STEP)
+    flat = 0 * time
+    vectors = {"time": time, "vdd5": flat + VDD5, "vss": flat, "rst_n": line(time, (0.1e-6, 1)),
+               "tx_req_level": line(time, (0.2e-6, 3.3e-6)), "tx_ready": line(time, (0.95e-6, 3.3e-6)),
+               "sel1": flat + VDD18, "sel0": flat}
+    vectors["pulse_p"] = pulses(time, P_SPANS)
+    vectors["pulse_n"] = pulses(time, N_SPANS)
+    for core in range(4):
+        for side in "pn":
+            vectors[f"xdut.tx{core}{side}"] = vectors[f"pulse_{side}"]
+            vectors[f"pmut{core}{side}"] = flat.copy()
+            vectors[f"xdut.xcore{core}.xtx_{side}_g"] = flat.copy()
+            vectors[f"xdut.xcore{core}.xtx_{side}_pw"] = flat.copy()
+            vectors[f"xdut.xcore{core}.xtx_{side}_boot_b"] = flat + 3.0
+        if core == ACTIVE:
+            controls(vectors, time, core, ([(5e-9, 1)], [(5e-9, 0.39e-6)]))
+        else:
+            controls(vectors, time, core, ([(5e-9, 0.29e-6)], [(5e-9, 0.21e-6)]))
+
+    for side, spans, delay, dip in (("p", P_SPANS, delays[0], dips[0]), ("n", N_SPANS, delays[1], dips[1])):
+        pin = pulses(time, spans, delay=delay, durations=durations if side == "p" else None)
+        vectors[f"pmut{ACTIVE}{side}"] = pin
+        vectors[f"xdut.xcore{ACTIVE}.xtx_{side}_pw"] = pin
+        # 4 V of bootstrap, a dip inside the window and a deeper one before it opens at 1.2 us
+        vectors[f"xdut.xcore{ACTIVE}.xtx_{side}_g"] = pin + 4.0 - bump(time, 2.0e-6, dip) - bump(time, 0.9e-6, 1.5)
+        vectors[f"xdut.xcore{ACTIVE}.xtx_{side}_boot_b"] = flat + 5.0
+
+    # parked pins: a kick before the first clock and one before parking, neither counted
+    vectors["pmut0p"] = bump(time, 2e-9, 0.5, 2e-9) + bump(time, 0.15e-6, 0.2) + bump(time, 1.3e-6, parked[0])
+    vectors["pmut3n"] = bump(time, 2.8e-6, parked[1])
+    vectors["pmut1n"] = vectors["pmut1n"] - bump(time, 50e-9, undershoot)
+    vectors[f"xdut.xcore{ACTIVE}.xtx_n_pw"] = vectors[f"xdut.xcore{ACTIVE}.xtx_n_pw"] - bump(time, 3.35e-6, 0.2)
+
+    # a parked G kicked below ground while the bus is high, the largest oxide voltage
+    vectors["xdut.xcore1.xtx_p_g"] = -bump(time, 1.4e-6, 0.4)
+
+    # RX outputs: bumps after each edge, the N side on an offset
+    rx = {"p": flat.copy(), "n": flat + 2e-3}
+    for moment in (1.2e-6, 1.7e-6, 2.2e-6, 2.7e-6, 3.2e-6):
+        for side, height in zip("pn", spikes):
+            rx[side] = rx[side] + bump(time, moment + 5e-9, height if moment == 2.7e-6 else 0.5 * height)
+    vectors["rxp"], vectors["rxn"] = rx["p"], rx["n"]
+    return vectors
+
+
+def transmit(tmp_path, **changes):
+    write_run(tmp_path, "mux_transmit.raw", transmit_vectors(**changes))
+    return measure.mux_transmit(tmp_path, VDD5, VDD18)
+
+
+def test_transmit_figures_of_a_known_run(tmp_path):
+    figures = transmit(tmp_path)
+    assert figures["tx_on_v"] == pytest.approx(0.2, rel=1e-3)
+    assert figures["rise_ns"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["boot_vgs_v"] == pytest.approx(4.0)
+    assert figures["oxide_v"] == pytest.approx(5.4)
+    assert figures["oxide_devices"] == 8
+    assert figures["parked_pin_mv"] == pytest.approx(40.0)
+    assert figures["bus_spike_mv"] == pytest.approx(0.015)
+    assert figures["pin_undershoot_v"] == pytest.approx(-0.25)
+    assert figures["charger_vds_v"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["charger_vbs_v"] == pytest.approx(-5.0)
+
+
+def test_transmit_prints_the_device_with_the_largest_oxide_voltage(tmp_path, capsys):
+    transmit(tmp_path)
+    assert "xdut.xcore1.x0 (gd)" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("delays", [(1e-9, 1.25e-9), (1.25e-9, 1e-9)])
+def test_on_voltage_is_the_worse_side_in_either_order(tmp_path, delays):
+    assert transmit(tmp_path, delays=delays)["tx_on_v"] == pytest.approx(0.25, rel=1e-3)
+
+
+@pytest.mark.parametrize("durations", [(EDGE, 30e-9), (30e-9, EDGE)])
+def test_rise_is_the_slower_pulse_in_either_order(tmp_path, durations):
+    assert transmit(tmp_path, durations=durations)["rise_ns"] == pytest.approx(24.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("dips", [(0.6, 0.3), (0.3, 0.6)])
+def test_bootstrap_is_the_lower_side_in_either_order(tmp_path, dips):
+    assert transmit(tmp_path, dips=dips)["boot_vgs_v"] == pytest.approx(3.4)
+
+
+@pytest.mark.parametrize("parked", [(0.02, 0.04), (0.04, 0.02)])
+def test_parked_pin_is_the_larger_kick_in_either_order(tmp_path, parked):
+    assert transmit(tmp_path, parked=parked)["parked_pin_mv"] == pytest.approx(40.0)
+
+
+@pytest.mark.parametrize("spikes", [(10e-6, 15e-6), (15e-6, 10e-6)])
+def test_bus_spike_is_the_larger_side_in_either_order(tmp_path, spikes):
+    assert transmit(tmp_path, spikes=spikes)["bus_spike_mv"] == pytest.approx(0.015)
+
+
+def test_undershoot_of_a_well_below_a_pin(tmp_path):
+    assert transmit(tmp_path, undershoot=0.1)["pin_undershoot_v"] == pytest.approx(-0.2)
+
+
+def test_transmit_reads_the_core_that_sel_points_at(tmp_path):
+    # sel on core 1, whose pins never move: the swapped bit order of core 2
+    vectors = transmit_vectors()
+    vectors["sel1"], vectors["sel0"] = vectors["sel0"], vectors["sel1"]
+    write_run(tmp_path, "mux_transmit.raw", vectors)
+    with pytest.raises(measure.MeasureError):
+        measure.mux_transmit(tmp_path, VDD5, VDD18)
+
+
+def test_pulse_without_tx_ready_fails(tmp_path):
+    vectors = transmit_vectors()
+    vectors["tx_ready"] = line(vectors["time"], (1.5e-6, 3.3e-6))
+    write_run(tmp_path, "mux_transmit.raw", vectors)
+    with pytest.raises(measure.MeasureError):
+        measure.mux_transmit(tmp_path, VDD5, VDD18)
+
+
+@pytest.mark.parametrize("missing", ["xdut.tx2p", "xdut.xcore2.xtx_n_g", "xdut.xcore3.xtx_p_pw", "rxn", "shunt_on0"])
+def test_transmit_without_a_vector_fails(tmp_path, missing):
+    vectors = transmit_vectors()
+    del vectors[missing]
+    write_run(tmp_path, "mux_transmit.raw", vectors)
+    with pytest.raises(measure.MeasureError):
+        measure.mux_transmit(tmp_path, VDD5, VDD18)
+
+
+def test_transmit_without_its_raw_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.mux_transmit(tmp_path, VDD5, VDD18)
+
+
+def test_transmit_without_the_netlist_fails(tmp_path):
+    write_run(tmp_path, "mux_transmit.raw", transmit_vectors())
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(OSError):
+        measure.mux_transmit(tmp_path, VDD5, VDD18)
+
+
+def test_transmit_with_a_garbled_sample_fails(tmp_path):
+    vectors = transmit_vectors()
+    vectors["pmut2p"][3000] = np.nan
+    write_run(tmp_path, "mux_transmit.raw", vectors)
+    with pytest.raises(measure.MeasureError):
+        measure.mux_transmit(tmp_path, VDD5, VDD18)
+
+
+# select: core 1 after the reset, sel to core 2 at 3 us, pulses on core 2 from 4.1 us
+
+SELECT_P = [(4.1e-6, 4.6e-6), (5.1e-6, 5.6e-6)]
+SELECT_N = [(4.6e-6, 5.1e-6), (5.6e-6, 6.1e-6)]
+
+
+def select_vectors(target=(2, 2, 2, 2), height=1.0, stray=0.0):
+    """Each of the four pulses (P, N, P, N) lands on the core in target, reaching height of vdd5 on
+    that core's pin, and core 3's P pin picks up stray during the first pulse."""
+    time = np.arange(0, 6.4e-6, STEP)
+    flat = 0 * time
+    change = 3.0e-6
+    vectors = {"time": time, "vdd5": flat + VDD5, "vss": flat, "rst_n": line(time, (0.1e-6, 1)),
+               "tx_req_level": line(time, (3.2e-6, 1)), "tx_ready": line(time, (4.01e-6, 1)),
+               "sel1": line(time, (change, 1)), "sel0": line(time, (0, change))}
+    vectors["pulse_p"] = pulses(time, SELECT_P)
+    vectors["pulse_n"] = pulses(time, SELECT_N)
+    for core in range(4):
+        for side in "pn":
+            vectors[f"pmut{core}{side}"] = flat.copy()
+            for node in ("g", "pw"):
+                vectors[f"xdut.xcore{core}.xtx_{side}_{node}"] = flat.copy()
+            vectors[f"xdut.tx{core}{side}"] = vectors[f"pulse_{side}"]
+    controls(vectors, time, 0, ([(5e-9, 0.29e-6)], [(5e-9, 0.21e-6)]))
+    controls(vectors, time, 3, ([(5e-9, 0.29e-6)], [(5e-9, 0.21e-6)]))
+    controls(vectors, time, 1, ([(5e-9, 2.85e-6), (3.17e-6, 3.43e-6)], [(5e-9, 3.25e-6)]))
+    controls(vectors, time, 2, ([(5e-9, 0.29e-6), (3.35e-6, 1)], [(5e-9, 0.21e-6)]))
+
+    spans = [("p", SELECT_P[0]), ("n", SELECT_N[0]), ("p", SELECT_P[1]), ("n", SELECT_N[1])]
+    for (side, span), core in zip(spans, target):
+        vectors[f"pmut{core}{side}"] = vectors[f"pmut{core}{side}"] + pulses(time, [span], height * VDD5, 1e-9)
+        vectors[f"xdut.xcore{core}.xtx_{side}_g"] = vectors[f"pmut{core}{side}"] + 4.0 * (core == 2)
+        vectors[f"xdut.xcore{core}.xtx_{side}_pw"] = vectors[f"pmut{core}{side}"]
+    vectors["pmut3p"] = vectors["pmut3p"] + bump(time, 4.3e-6, stray)
+    return vectors
+
+
+def select(tmp_path, **changes):
+    write_run(tmp_path, "mux_select.raw", select_vectors(**changes))
+    return measure.mux_select(tmp_path, VDD5, VDD18)
+
+
+def test_select_figures_of_a_known_run(tmp_path):
+    figures = select(tmp_path)
+    assert figures["served_faults"] == 0
+    assert figures["handover_us"] == pytest.approx(0.43, abs=1e-3)
+    assert figures["ready_us"] == pytest.approx(1.01, abs=1e-3)
+    assert figures["parked_pin_mv"] == pytest.approx(0.0)
+    assert figures["oxide_v"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["pin_undershoot_v"] == pytest.approx(0.0)
+
+
+def test_a_pulse_on_a_parked_pmut_is_a_served_fault(tmp_path):
+    # the second P pulse lands on core 0: core 2 misses it and core 0 passes 50 mV
+    figures = select(tmp_path, target=(2, 2, 0, 2))
+    assert figures["served_faults"] == 2
+    assert figures["parked_pin_mv"] == pytest.approx(VDD5 * 1e3)
+
+
+def test_a_pulse_on_the_old_core_is_a_served_fault(tmp_path):
+    assert select(tmp_path, target=(2, 1, 2, 2))["served_faults"] == 2
+
+
+@pytest.mark.parametrize("height, faults", [(0.92, 0), (0.88, 4)])
+def test_a_pulse_must_reach_nine_tenths_of_vdd5(tmp_path, height, faults):
+    assert select(tmp_path, height=height)["served_faults"] == faults
+
+
+@pytest.mark.parametrize("stray, faults", [(0.04, 0), (0.06, 1)])
+def test_a_stray_pin_above_50_mv_is_a_served_fault(tmp_path, stray, faults):
+    assert select(tmp_path, stray=stray)["served_faults"] == faults
+
+
+def test_select_without_a_change_fails(tmp_path):
+    vectors = select_vectors()
+    vectors["sel1"], vectors["sel0"] = 0 * vectors["time"], VDD18 + 0 * vectors["time"]
+    write_run(tmp_path, "mux_select.raw", vectors)
+    with pytest.raises(measure.MeasureError):
+        measure.mux_select(tmp_path, VDD5, VDD18)
+
+
+@pytest.mark.parametrize("missing", ["sel0", "pmut3n", "shunt_on1", "tx_ready"])
+def test_select_without_a_vector_fails(tmp_path, missing):
+    vectors = select_vectors()
+    del vectors[missing]
+    write_run(tmp_path, "mux_select.raw", vectors)
+    with pytest.raises(measure.MeasureError):
+        measure.mux_select(tmp_path, VDD5, VDD18)
+
+
+def test_select_without_its_raw_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.mux_select(tmp_path, VDD5, VDD18)
+
+
+# pieces
+
+def test_parked_spans_leave_out_the_lines_before_the_first_clock():
+    time = np.arange(0, 1e-6, STEP)
+    vectors = {"time": time}
+    controls(vectors, time, 0, ([(5e-9, 0.29e-6), (0.6e-6, 0.7e-6)], [(5e-9, 0.21e-6)]))
+    spans = measure.parked_spans(vectors, 0, VDD18)
+    assert np.array(spans) == pytest.approx(np.array([(0.29e-6, 0.6e-6), (0.7e-6, time[-1])]), abs=1e-9)
+
+
+def test_high_spans_can_keep_a_span_open_at_the_end():
+    time = np.arange(0, 1e-6, STEP)
+    values = line(time, (0.1e-6, 0.2e-6), (0.5e-6, 2e-6))
+    assert len(measure.high_spans(time, values, 0.9)) == 1
+    assert measure.high_spans(time, values, 0.9, open_end=True)[-1] == (pytest.approx(0.5001e-6, abs=0.5e-9), time[-1])
+
+
+def test_a_vector_inside_an_extracted_core_of_the_top_is_found_by_its_schematic_name():
+    time = np.linspace(0, 1e-6, 11)
+    vectors = {"time": time, "v(xdut.xcore3.xtx_p_g)": time + 1.0, "v(xdut.xcore3_xtx_n_g)": time + 2.0}
+    assert np.allclose(measure.vector(vectors, "xdut.xcore3.xtx_p.g"), time + 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.vector(vectors, "xdut.xcore2.xtx_p.g")
+
+
+def test_saves_name_the_nodes_of_an_extracted_cell_as_its_netlist_does():
+    text = """.subckt half pin g vss
+XM1 pin g mid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+.ends
+.subckt core pin vss
+xtx pin gate vss half
+.ends
+.subckt top pin0 pin1 vss
+xcore0 pin0 vss core
+xcore1 pin1 vss core
+.ends
+xdut pin0 pin1 vss top
+"""
+    cards = measure.saves([text], "mux", ["core"])
+    assert "v(xdut.xcore1.xtx_mid)" in cards and "v(xdut.xcore0.gate)" in cards
+    assert "xtx.mid" not in cards
+    assert "v(xdut.xcore1.xtx.mid)" in measure.saves([text], "mux")
+
+
+def test_spike_peaks_count_the_edges_of_each_side():
+    vectors = transmit_vectors()
+    data = {name: vectors[name] for name in ("time", "pulse_p", "pulse_n", "rxp", "rxn")}
+    assert measure.spike_peaks(data, VDD5, 200e-9, 4)["n"] == pytest.approx(15e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.spike_peaks(data, VDD5, 200e-9)
