@@ -10,7 +10,7 @@ CELLS := sucre_ls sucre_keep sucre_tx sucre_rx sucre_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check shifter-runs clean model-ron model-spike plots python-packages plot-packages
+.PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check shifter-runs clean model-ron model-spike plots python-packages plot-packages mux-corners mux-plot
 
 all: python-packages netlists layout rtl synth flow mux-flow model build/system_save.spice build/powerup_save.spice \
     build/mux_transmit_save.spice build/mux_select_save.spice
@@ -174,6 +174,17 @@ model-ron: python-packages model
 
 model-spike: python-packages model build/netlist/sucre_rx.spice
 	$(PYTHON) model/model_records.py spike $(MODEL_RUN)
+
+# Outside CI: the multiplexer's transient benches at tt and ss_cold, which CI leaves out for
+# its time, and the timeline plot of the change of core from the tt run.
+MUX_CORNERS_LIST := tt,ss_cold
+
+mux-corners: all
+	signoff sim signoff/sucre_mux.toml mux_transmit mux_select --corner $(MUX_CORNERS_LIST) -j 4 \
+	    --out build/signoff/mux_corners
+
+mux-plot: plot-packages
+	$(PYTHON) tools/plots.py --mux build/signoff/mux_corners/spec/mux_select/tt --out doc
 
 step-check: all
 	for limit in 1n 0.2n; do \

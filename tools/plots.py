@@ -110,15 +110,43 @@ def rx_resistance(table, out):
     _save(figure, out / "rx_resistance.png")
 
 
+def mux_select(folder, out):
+    vectors = read_raw(folder / "mux_select.raw")
+    time = vector(vectors, "time")
+    inside = _window(time, 2.8e-6, time[-1])
+    logic = [("sel1", "sel[1]"), ("sel0", "sel[0]"), ("tx_req_level", "tx_req"), ("tx_ready", "tx_ready"),
+             ("shunt_on1", "shunt_on1"), ("rx_on1", "rx_on1"), ("shunt_on2", "shunt_on2"), ("rx_on2", "rx_on2"),
+             ("boot_chg2", "boot_chg2")]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 5.6), sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 2]})
+    for offset, (name, _) in enumerate(logic):
+        top.plot(time[inside] * 1e6, vector(vectors, name)[inside] / 1.8 * 0.8 + 1.1 * (len(logic) - 1 - offset))
+    top.set_yticks([1.1 * (len(logic) - 1 - offset) + 0.4 for offset in range(len(logic))])
+    top.set_yticklabels([label for _, label in logic], fontsize="small")
+    top.grid(alpha=0.3)
+    for name in ("pmut2p", "pmut1p", "rxp"):
+        bottom.plot(time[inside] * 1e6, vector(vectors, name)[inside], label=name, linewidth=0.8)
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("V")
+    bottom.grid(alpha=0.3)
+    bottom.legend(loc="upper left", fontsize="small")
+    top.set_title("Change from core 1 to core 2 in receive, with a request during it")
+    _save(figure, out / "mux_select.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from sign-off run folders.")
     parser.add_argument("--runs", default="build/signoff/sucre/spec", help="the spec folder of a sign-off run")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--ron", default="build/model/ron.csv", help="the table of make model-ron")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--mux", help="a mux_select run folder; only the multiplexer's timeline is drawn")
     arguments = parser.parse_args(argv)
     runs, out = Path(arguments.runs), Path(arguments.out)
     try:
+        if arguments.mux:
+            mux_select(Path(arguments.mux), out)
+            return 0
         tx_edge(runs / "tx_edge" / arguments.corner, out)
         spike(runs / "spike" / arguments.corner, out)
         system(runs / "system" / arguments.corner, out)
