@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it,
 concrete cases by hand. A second reading of the plan and the specification added case R2-1.
 The first cut was then reviewed as built, with short decks of the reviewer's own, which added
 R1 to R5 and closed the question left open in DR9. A review of the signed-off channel with its
-core drawn and extracted added R6 to R9. Each serious finding has a run or test in the project
+core drawn and extracted added R6 to R9, and the plan of the four-to-one multiplexer was read
+the same way, by hand arithmetic, which added M1 to M6. Each serious finding has a run or test in the project
 that would show it again. Minor findings name the figure that tracks them where
 there is one.
 
@@ -207,3 +208,49 @@ there is one.
        value, the product of corner and temperature at ss_cold and ff_hot.
      - ``make shifter-runs`` (configuration ``blocks/sucre_ls.toml``, release at 100, 122 and
        73 %)
+   * - M1
+     - With core 1 in receive, the host sets sel to 2 and raises tx_req on the same edge, and the
+       burst goes into pmut1. A two-bit change of sel (01 to 10) whose bits straddle a clock
+       edge is seen as 11 and starts a change to core 3. A request right after a reset is served
+       on the core the reset left active, whatever sel says.
+     - serious
+     - sel is taken only when two synchronised samples agree. A request while sel differs from
+       the active core makes the change first, tx_ready stays low unless the active core equals
+       sel (raw sel, so it also falls at once when sel moves), and the host keeps sel stable from
+       four cycles before tx_req rises until it falls.
+     - ``mux_logic.failures`` (row mux_logic_bench), whose testbench runs each case of M1 on the
+       RTL, the synthesised and the routed netlist. Planted fault mux_single_sel_sample.
+       ``mux_select.served_faults`` (row mux_served) on four extracted cores.
+   * - M2
+     - A mux run of 12 us with four extracted cores would take 14 to 28 minutes a corner.
+     - serious
+     - Two runs of about 6.5 us each (``mux_transmit`` and ``mux_select``), run in parallel.
+       CI runs them at ff_hot, the oxide corner, and ``make mux-corners`` records tt and
+       ss_cold.
+     - CI time (see DR12) and the run times in ``doc/mux.md``
+   * - M3
+     - With one shunt_on line for four cores, all four shunts ramp together at count 1 and
+       inject four times the charge into the bus at count 0.
+     - minor
+     - Each core keeps its own five control lines. A parked core's shunt is off, the active
+       shunt holds the bus alone, and both shunts are on through a handover.
+     - ``mux_transmit.bus_spike_mv`` (row mux_bus_spike); the testbench's bus check (never a
+       cycle without a shunt or a series switch on)
+   * - M4
+     - The power-up default of the twenty shifters needs a pull-down on the 5 V side.
+     - minor
+     - The cores carry the keepers of R6 unchanged.
+     - ``powerup`` rows of the single channel; ``mux_idle`` ramps vdd5 first, then vdd18, with
+       reset low, on four cores
+   * - M5
+     - A slower MBN was dropped before because boot_b rose above vdd5 at a reset in transmit.
+     - minor
+     - The soft pull-down MBS of R7 discharges G through MC while MBN waits.
+     - ``system.pin_undershoot_v`` and ``mux_transmit.pin_undershoot_v`` (rows pin_undershoot,
+       mux_pin_undershoot)
+   * - M6
+     - The mux runs have no reset in transmit and no 10 us burst, and the cores change.
+     - minor
+     - The single channel keeps the 10 us burst, the reset in transmit and its mismatch rows, and
+       runs them on the same cores in every CI run.
+     - ``signoff/sucre.toml`` (system, spike, powerup at three corners with samples)

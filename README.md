@@ -88,6 +88,18 @@ oxide margin came about, and the pending list keeps MC's case, the interlock's o
 order and vdd18 switched off in transmit. Runs at the crossings of the supply, temperature and
 passive ranges are in `doc/crossings.md`.
 
+## Four-to-one multiplexer
+
+The chip has sixteen PMUTs and four front ends, so four SUCRE cores share one pulser pair and one
+front-end pair in `sucre_mux4` (`cells/sucre_mux4.spice`). Their pulser pins form the TX bus,
+their RX pins the RX bus, and each core keeps its own PMUT pair and its own five control lines.
+The multiplexer's sequencer (`rtl/sucre_mux_seq.sv`) takes a two-bit sel, walks the selected
+core through the single channel's counts and keeps the other three parked, with every switch
+off and G and the p-well at ground. A change of PMUT is made only from receive, through count 2
+with both shunts on. The top carries estimated bus wiring until it is drawn, and the cores are
+the extracted core unchanged. `doc/mux.md` describes the states, the change, the host's rule
+for sel and the figures, and `signoff/sucre_mux.toml` holds its rows, which are our own.
+
 ## Layout
 
 ![Layout of the switch core](doc/layout.png)
@@ -131,7 +143,7 @@ The main job, the whole switch with its sequencer at the typical corner:
 
     make system
 
-The tests, the project's own and then the whole sign-off of both configurations:
+The tests, the project's own and then the whole sign-off of the three configurations:
 
     make check
 
@@ -139,6 +151,7 @@ The behavioural model, the sequencer's flow and the datasheet curves:
 
     make model                 # build/model/sucre.osdi, for ngspice's pre_osdi
     make flow                  # the routed sequencer under build/flow/
+    make mux-flow              # the routed multiplexer sequencer under build/flow_mux/
     make plots                 # the datasheet curves, from the run folders of a whole sign-off
 
 Outside CI, `make crossings` runs the shortest benches at the crossings of the supply,
@@ -148,7 +161,10 @@ shifter and its keeper on the schematic (`blocks/sucre_ls.toml`): power-up over 
 100 us with 10 mismatch samples, edges, receive current and the release resistors at 100, 122 and
 73 % of their value (see `doc/level_shifter.md`). `make model-ron` and `make model-spike` run
 the model over the whole receive range and against the edge time and the shunt's width (see
-`doc/model_records.md`). CI draws no plots, so it never installs matplotlib.
+`doc/model_records.md`). `make mux-corners` runs the multiplexer's two transient benches at tt
+and ss_cold, which CI leaves out for its time (CI runs them at ff_hot, the oxide corner), and
+`make mux-plot` draws the change of PMUT from that tt run (see `doc/mux.md`). CI draws no plots,
+so it never installs matplotlib.
 
 ## Sign-off
 
@@ -157,12 +173,13 @@ figures to the locked limits of the specification in `signoff/sucre.limits.toml`
 `SIGNOFF PASS`, its last line, means signed off. `signoff/pending` lists every row, cell and
 planted fault that is not met or not built yet, with its reason, and CI prints it.
 
-There are two configurations. `signoff/sucre.toml` holds every row of the specification and
+There are three configurations. `signoff/sucre.toml` holds every row of the specification and
 simulates the extracted core in every bench. `signoff/sucre_core.toml` holds the drawn core's
 DRC (the kit's KLayout deck and Magic's full rules), its LVS against the cell netlists, and the
-RX on-resistance on the core alone.
+RX on-resistance on the core alone. `signoff/sucre_mux.toml` holds the four-to-one
+multiplexer's own rows on four extracted cores, its sequencer's testbench and its flow.
 
-Four planted faults show that the checks catch real slips. Each is a patch under `tests/faults/`
+Five planted faults show that the checks catch real slips. Each is a patch under `tests/faults/`
 that signoff applies to a copy of the project and its build, and each must turn a passing item
 into a failing one.
 
@@ -172,6 +189,7 @@ into a failing one.
 | narrow_tx_switch | MT drawn and netlisted with two fingers instead of ten | tx_on_voltage (sucre) |
 | short_dwell | the sequencer dwells two cycles instead of four | logic_bench (sucre) |
 | open_bootstrap_plate | the via2 strip from CB's met3 plate to pmut left out | lvs (sucre_core) |
+| mux_single_sel_sample | the multiplexer sequencer takes sel from one synchronised sample | mux_logic_bench (sucre_mux) |
 
 The layout fault sits in `signoff/sucre_core.toml`, because the models configuration runs no
 LVS. A circuit slip changes the schematic and the layout alike, since every bench simulates the
@@ -181,9 +199,9 @@ extracted core. The first one also moves the model's fitted g0 to a tenth (see `
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem schematics and symbols of the leaf blocks, and the core netlist |
+| cells/ | xschem schematics and symbols of the leaf blocks, the core netlist and the multiplexer's top |
 | layout/ | Magic scripts of the leaf cells and of the core |
-| rtl/ | the sequencer and its self-checking testbench |
+| rtl/ | the sequencers of the single channel and of the multiplexer, each with its self-checking testbench |
 | model/ | the Verilog-A behavioural model, its fitting bench (`model_bench.py`) and the script of its records outside CI (`model_records.py`) |
 | benches/ | ngspice decks of the sign-off benches, under benches/model/ the decks of the model bench and under benches/ls/ the level shifter's own decks |
 | flow/ | the sequencer's configuration, constraints and run script for the OpenROAD flow, and the script that reads its figures (`flow_figures.py` with `flow_corner.tcl`) |

@@ -336,3 +336,27 @@ G sits inside the TX half.
 
 **Fix.** None yet. Both were taken out of the sign-off configuration, and the pending list keeps
 the keepers without a planted fault.
+
+## tx_ready held after sel moved off the active core
+
+The first multiplexer sequencer compared the active core with the taken sel, which trails the
+pin by its two synchronising flops and the second sample. In a testbench case where sel moved
+while the active core was in transmit, tx_ready stayed high for about five cycles after the
+move, so a pulser that obeyed tx_ready could still fire into the old PMUT. tx_ready now also
+requires the raw sel to equal the active core, as it already follows the raw tx_req. The path
+from sel to tx_ready is under the same 10 ns input bound as tx_req's and meets timing.
+
+## sel taken from one sample right after a reset
+
+sel_last, the register that holds the previous synchronised sample, came out of reset at 00, so
+the first real sample of 00 after the release matched it and was taken alone. It did not show
+at the outputs, because the active core is latched later, but it broke the two-sample rule. A
+flop now holds the comparison off for one cycle after the reset release.
+
+## Testbench checks that failed the right design
+
+Two checks of the multiplexer's testbench failed on a correct sequencer. A reset asserted at
+exactly the sampling instant, 15 ns after the clock edge, raced the sampling process and gave
+four false failures, so off-edge phases are now applied 0.25 ns early. A bound of 8 samples on
+how recently sel named the core left at count 1 by the post-reset parking was too tight,
+because the core is chosen one dwell before the parking ends; the bound is 16 samples.
