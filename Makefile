@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check shifter-runs clean model-ron model-spike plots python-packages plot-packages mux-corners mux-plot
 
 all: python-packages netlists layout rtl synth flow mux-flow model build/system_save.spice build/powerup_save.spice \
-    build/mux_transmit_save.spice build/mux_select_save.spice
+    build/mux_transmit_save.spice build/mux_select_save.spice build/mux_powerup_save.spice
 
 # Python packages from requirements.txt, installed only when one is missing
 python-packages:
@@ -209,3 +209,7 @@ build/powerup_save.spice: benches/powerup.sp cells/sucre_core.spice $(NETLISTS) 
 # The multiplexer's benches save the four cores' MOSFET terminals and the top's pins and lines.
 build/mux_%_save.spice: benches/mux_%.sp cells/sucre_mux4.spice cells/sucre_core.spice $(NETLISTS) tools/measure.py | python-packages
 	$(PYTHON) tools/measure.py saves --probes mux --flat sucre_core $< cells/sucre_mux4.spice cells/sucre_core.spice $(NETLISTS) > $@
+
+# The multiplexer's power-up bench saves the supplies, the vdd5 current and the four cores' terminals.
+build/mux_powerup_save.spice: benches/mux_powerup.sp cells/sucre_mux4.spice cells/sucre_core.spice $(NETLISTS) tools/measure.py | python-packages
+	$(PYTHON) tools/measure.py saves --probes mux_powerup --flat sucre_core $< cells/sucre_mux4.spice cells/sucre_core.spice $(NETLISTS) > $@

@@ -413,7 +413,16 @@ def ip_oxide(folder, vectors):
 
 
 # PMUT pins and TX wells, whose n+ diffusions inject into the substrate below ground
-PINS_AND_WELLS = ["pmutp", "pmutn", "xdut.xtx_p.pw", "xdut.xtx_n.pw"]
+def pins_and_wells(core="xdut", pins=("pmutp", "pmutn")):
+    return [*pins, f"{core}.xtx_p.pw", f"{core}.xtx_n.pw"]
+
+
+PINS_AND_WELLS = pins_and_wells()
+
+# The cores of each configuration by figure label: instance path and PMUT pins. The single
+# channel's label is empty, so its figure names carry no core.
+CHANNEL = {"": ("xdut", ("pmutp", "pmutn"))}
+MUX_CORES = {f"core{k}": (f"xdut.xcore{k}", (f"pmut{k}p", f"pmut{k}n")) for k in range(4)}
 
 
 def undershoot(vectors, nodes=PINS_AND_WELLS):
@@ -574,8 +583,11 @@ def idle(folder, vdd18):
 
 
 # Count 1: shunt, series switch and well switch on, bootstrap discharged
-POWERUP_HIGH = {"shunt_gate": "xdut.shunt_gate", "series_gate": "xdut.rx_gate", "well_gate": "xdut.well_gate"}
-POWERUP_LOW = {"g_p": "xdut.xtx_p.g", "g_n": "xdut.xtx_n.g"}
+def count1_nodes(core="xdut"):
+    """(high, low): the nodes of one core that count 1 puts at vdd5 and at ground, by name."""
+    high = {"shunt_gate": f"{core}.shunt_gate", "series_gate": f"{core}.rx_gate", "well_gate": f"{core}.well_gate"}
+    low = {"g_p": f"{core}.xtx_p.g", "g_n": f"{core}.xtx_n.g"}
+    return high, low
 
 
 def supply_order(vectors, first, second, levels):
@@ -589,10 +601,10 @@ def supply_order(vectors, first, second, levels):
     return arrived, started
 
 
-def powerup_absent(vectors, vdd5, vdd18, settle=1e-6):
+def powerup_absent(vectors, vdd5, vdd18, settle=1e-6, cores=("xdut",)):
     """vdd5 first: the vdd5 current over the last settle before vdd18 starts and over the last
     settle of the run, once vdd18 is switched off again, and the highest G of either side and
-    highest chg while vdd18 is absent. The worst of the two spans is taken for each."""
+    highest chg of any core while vdd18 is absent. The worst of the two spans is taken for each."""
     time = vector(vectors, "time")
     arrived, absent_end = supply_order(vectors, "vdd5", "vdd18", {"vdd5": vdd5, "vdd18": vdd18})
     if absent_end - settle < arrived:
@@ -605,8 +617,9 @@ def powerup_absent(vectors, vdd5, vdd18, settle=1e-6):
     spans = [(time[0], absent_end), (falling, time[-1])]
     supply = vector(vectors, "i(vdd5)")
     current = worst(-window_mean(time, supply, end - settle, end) for _, end in spans)
-    gate = worst(window_max(time, vector(vectors, node), begin, end) for node in POWERUP_LOW.values() for begin, end in spans)
-    charge = worst(window_max(time, vector(vectors, "xdut.chg"), begin, end) for begin, end in spans)
+    gates = [node for core in cores for node in count1_nodes(core)[1].values()]
+    gate = worst(window_max(time, vector(vectors, node), begin, end) for node in gates for begin, end in spans)
+    charge = worst(window_max(time, vector(vectors, f"{core}.chg"), begin, end) for core in cores for begin, end in spans)
     return {"i5_absent_ua": current * 1e6, "g_absent_v": gate, "chg_absent_v": charge}
 
 
@@ -618,10 +631,10 @@ def switched_off(vectors, vdd18):
     return _last_crossing(time, supply, 0.99 * vdd18, gone, False), gone
 
 
-def powerup_state(vectors, vdd5, vdd18, end=None, window=0.5e-6, vdd18_up=True):
-    """Worst level of each count 1 node over the window before end (by default the end of the
-    run), which must find reset low and vdd5 up, with vdd18 up or, if not vdd18_up, gone, and how
-    many of the nodes are off their rail."""
+def powerup_state(vectors, vdd5, vdd18, end=None, window=0.5e-6, vdd18_up=True, core="xdut"):
+    """Worst level of each count 1 node of one core over the window before end (by default the
+    end of the run), which must find reset low and vdd5 up, with vdd18 up or, if not vdd18_up,
+    gone, and how many of the nodes are off their rail."""
     time = vector(vectors, "time")
     end = time[-1] if end is None else end
     start = end - window
@@ -635,21 +648,22 @@ def powerup_state(vectors, vdd5, vdd18, end=None, window=0.5e-6, vdd18_up=True):
     if window_max(time, vector(vectors, "rst_n"), time[0], time[-1]) > 0.1 * vdd18:
         raise MeasureError("rst_n rose during the run")
     levels, faults = {}, 0
-    for name, node in POWERUP_HIGH.items():
+    high, low = count1_nodes(core)
+    for name, node in high.items():
         levels[name] = worst([window_min(time, vector(vectors, node), start, end)])
         faults += levels[name] < 0.9 * vdd5
-    for name, node in POWERUP_LOW.items():
+    for name, node in low.items():
         levels[name] = worst([window_max(time, vector(vectors, node), start, end)])
         faults += levels[name] > 0.1
     return levels, int(faults)
 
 
-def powerup(folder, vdd5, vdd18):
+def powerup(folder, vdd5, vdd18, cores=CHANNEL):
     folder = Path(folder)
     levels = {"vdd5": vdd5, "vdd18": vdd18}
     runs = {"vdd5": read_raw(folder / "powerup_vdd5_first.raw"), "vdd18": read_raw(folder / "powerup_vdd18_first.raw")}
     supply_order(runs["vdd18"], "vdd18", "vdd5", levels)
-    figures = powerup_absent(runs["vdd5"], vdd5, vdd18)
+    figures = powerup_absent(runs["vdd5"], vdd5, vdd18, cores=[path for path, _ in cores.values()])
 
     # count 1 with both supplies up in either order, and in the vdd5 first run once more after
     # vdd18 is switched off again
@@ -658,12 +672,15 @@ def powerup(folder, vdd5, vdd18):
               "vdd18_off": (runs["vdd5"], None, False)}
     faults = 0
     for case, (vectors, end, up) in checks.items():
-        state, failed = powerup_state(vectors, vdd5, vdd18, end, vdd18_up=up)
-        faults += failed
-        figures |= {f"{case}_{name}_v": level for name, level in state.items()}
+        for label, (path, _) in cores.items():
+            state, failed = powerup_state(vectors, vdd5, vdd18, end, vdd18_up=up, core=path)
+            faults += failed
+            prefix = f"{case}_{label}" if label else case
+            figures |= {f"{prefix}_{name}_v": level for name, level in state.items()}
     figures["state_faults"] = faults
 
-    figures["pin_min_v"] = worst((undershoot(vectors) for vectors in runs.values()), min)
+    nodes = [node for path, pins in cores.values() for node in pins_and_wells(path, pins)]
+    figures["pin_min_v"] = worst((undershoot(vectors, nodes) for vectors in runs.values()), min)
 
     devices = mosfets((folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text(), "xdut")
     stresses = {order: oxide(vectors, devices) for order, vectors in runs.items()}
@@ -767,6 +784,7 @@ PROBES = {
     + [f"pmut{core}{side}" for core in CORES for side in "pn"]
     + [f"xdut.tx{core}{side}" for core in CORES for side in "pn"]
     + [f"{line}{core}" for core in CORES for line in CONTROL_LINES],
+    "mux_powerup": ["vdd5", "vdd18", "rst_n", "clk", "i(vdd5)"],
 }
 
 
@@ -784,7 +802,7 @@ def saves(texts, bench="system", flat=()):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one SUCRE bench run.")
     parser.add_argument("bench", choices=["tx_edge", "spike", "system", "idle", "powerup", "shifter_edges", "keeper_state",
-                                          "mux_transmit", "mux_select", "saves"])
+                                          "mux_transmit", "mux_select", "mux_powerup", "saves"])
     parser.add_argument("paths", nargs="+", help="the run folder, or for saves the deck and its netlist files")
     parser.add_argument("--vdd5", type=float)
     parser.add_argument("--vdd18", type=float, default=1.8)
@@ -800,6 +818,8 @@ def main(argv=None):
         folder = arguments.paths[0]
         if arguments.bench in ("system", "powerup", "shifter_edges", "mux_transmit", "mux_select"):
             figures = globals()[arguments.bench](folder, arguments.vdd5, arguments.vdd18)
+        elif arguments.bench == "mux_powerup":
+            figures = powerup(folder, arguments.vdd5, arguments.vdd18, MUX_CORES)
         elif arguments.bench == "idle":
             figures = idle(folder, arguments.vdd18)
         else:

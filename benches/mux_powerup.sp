@@ -1,0 +1,103 @@
+* SUCRE mux_powerup: the multiplexer in both supply orders from 0 V, sequencer as kit cells, reset held low
+.param vdd=1.8 vdd5=5
+
+* Supply orders. Each supply ramps in 10 us, and the second starts 5 us after the first has
+* arrived. order=5 brings vdd5 up first, order=18 brings vdd18 up first. The vdd18 first run
+* ends 2 us after vdd5 has arrived, with reset still low. The vdd5 first run then switches
+* vdd18 off again, over the same 10 us, and ends 3 us after it is gone.
+.param order=5 ramp=10u hold=5u
+.param second_start={ramp + hold} second_end={2*ramp + hold}
+.param start5={order == 5 ? 0 : second_start} end5={order == 5 ? ramp : second_end}
+.param start18={order == 5 ? second_start : 0} end18={order == 5 ? second_end : ramp}
+.param off_start={second_end + 2u} off_end={second_end + 2u + ramp}
+.param stop={order == 5 ? off_end + 3u : second_end + 2u}
+.param off_level={order == 5 ? 0 : vdd}
+vdd18 vdd18 0 pwl({start18} 0 {end18} {vdd} {off_start} {vdd} {off_end} {off_level})
+vdd5 vdd5 0 pwl({start5} 0 {end5} {vdd5})
+vss vss 0 0
+
+* Host pads sit in the 1.8 V domain: reset is held low, the clock is stopped low and sel is 0,
+* so all of them stay at 0 V whatever vdd18 does.
+vclk clk_src 0 0
+vrst rst_src 0 0
+vreq req_src 0 0
+vsel sel_src 0 0
+rclk clk_src clk 100
+rrst rst_src rst_n 100
+rreq req_src tx_req 100
+rsel0 sel_src sel_0 100
+rsel1 sel_src sel_1 100
+
+xseq clk rst_n tx_req sel_0 sel_1 pmut_low_p0 pmut_low_p1 pmut_low_p2 pmut_low_p3
++ pmut_low_n0 pmut_low_n1 pmut_low_n2 pmut_low_n3
++ seq_shunt0 seq_shunt1 seq_shunt2 seq_shunt3
++ seq_rx0 seq_rx1 seq_rx2 seq_rx3
++ seq_well0 seq_well1 seq_well2 seq_well3
++ seq_dis0 seq_dis1 seq_dis2 seq_dis3
++ seq_chg0 seq_chg1 seq_chg2 seq_chg3
++ tx_ready vdd18 vss sucre_mux_seq_cells
+.include build/rtl/sucre_mux_seq_cells.spice
+clow_ready tx_ready 0 5f
+
+xbuf_shunt0 seq_shunt0 vss vss vdd18 vdd18 shunt_on0 sky130_fd_sc_hd__buf_2
+xbuf_rx0 seq_rx0 vss vss vdd18 vdd18 rx_on0 sky130_fd_sc_hd__buf_2
+xbuf_well0 seq_well0 vss vss vdd18 vdd18 well_rx0 sky130_fd_sc_hd__buf_2
+xbuf_dis0 seq_dis0 vss vss vdd18 vdd18 boot_dis0 sky130_fd_sc_hd__buf_2
+xbuf_chg0 seq_chg0 vss vss vdd18 vdd18 boot_chg0 sky130_fd_sc_hd__buf_2
+xbuf_shunt1 seq_shunt1 vss vss vdd18 vdd18 shunt_on1 sky130_fd_sc_hd__buf_2
+xbuf_rx1 seq_rx1 vss vss vdd18 vdd18 rx_on1 sky130_fd_sc_hd__buf_2
+xbuf_well1 seq_well1 vss vss vdd18 vdd18 well_rx1 sky130_fd_sc_hd__buf_2
+xbuf_dis1 seq_dis1 vss vss vdd18 vdd18 boot_dis1 sky130_fd_sc_hd__buf_2
+xbuf_chg1 seq_chg1 vss vss vdd18 vdd18 boot_chg1 sky130_fd_sc_hd__buf_2
+xbuf_shunt2 seq_shunt2 vss vss vdd18 vdd18 shunt_on2 sky130_fd_sc_hd__buf_2
+xbuf_rx2 seq_rx2 vss vss vdd18 vdd18 rx_on2 sky130_fd_sc_hd__buf_2
+xbuf_well2 seq_well2 vss vss vdd18 vdd18 well_rx2 sky130_fd_sc_hd__buf_2
+xbuf_dis2 seq_dis2 vss vss vdd18 vdd18 boot_dis2 sky130_fd_sc_hd__buf_2
+xbuf_chg2 seq_chg2 vss vss vdd18 vdd18 boot_chg2 sky130_fd_sc_hd__buf_2
+xbuf_shunt3 seq_shunt3 vss vss vdd18 vdd18 shunt_on3 sky130_fd_sc_hd__buf_2
+xbuf_rx3 seq_rx3 vss vss vdd18 vdd18 rx_on3 sky130_fd_sc_hd__buf_2
+xbuf_well3 seq_well3 vss vss vdd18 vdd18 well_rx3 sky130_fd_sc_hd__buf_2
+xbuf_dis3 seq_dis3 vss vss vdd18 vdd18 boot_dis3 sky130_fd_sc_hd__buf_2
+xbuf_chg3 seq_chg3 vss vss vdd18 vdd18 boot_chg3 sky130_fd_sc_hd__buf_2
+
+* idle pulser
+rsource_p 0 txp 50
+rsource_n 0 txn 50
+
+xdut txp txn pmut0p pmut0n pmut1p pmut1n pmut2p pmut2n pmut3p pmut3n rxp rxn
++ shunt_on0 rx_on0 well_rx0 boot_dis0 boot_chg0 shunt_on1 rx_on1 well_rx1 boot_dis1 boot_chg1
++ shunt_on2 rx_on2 well_rx2 boot_dis2 boot_chg2 shunt_on3 rx_on3 well_rx3 boot_dis3 boot_chg3
++ pmut_low_p0 pmut_low_n0 pmut_low_p1 pmut_low_n1 pmut_low_p2 pmut_low_n2 pmut_low_p3 pmut_low_n3
++ vdd18 vdd5 vss sucre_mux4
+.include cells/sucre_core.spice
+.include cells/sucre_mux4.spice
+
+xpmut0p pmut0p vss pmut_electrode
+xpmut0n pmut0n vss pmut_electrode
+xpmut1p pmut1p vss pmut_electrode
+xpmut1n pmut1n vss pmut_electrode
+xpmut2p pmut2p vss pmut_electrode
+xpmut2n pmut2n vss pmut_electrode
+xpmut3p pmut3p vss pmut_electrode
+xpmut3n pmut3n vss pmut_electrode
+xfront_p rxp vss front_end
+xfront_n rxn vss front_end
+.include benches/board.spice
+
+* The supplies ramp slowly and nothing switches on its own, so the step limit is coarse. It is
+* a parameter so that a run can show the figures do not move with it. Keep it at 20 ns or less:
+* at 100 ns the shifters' release resistor nodes (res_xhigh_po) jumped to hundreds of volts.
+.param step_limit=20n
+.csparam step_limit={step_limit}
+.csparam stop={stop}
+.options method=gear
+.include build/mux_powerup_save.spice
+.control
+tran 5n $&stop 0 $&step_limit uic
+write powerup_vdd5_first.raw
+alterparam order=18
+reset
+tran 5n $&stop 0 $&step_limit uic
+write powerup_vdd18_first.raw
+.endc
+.end

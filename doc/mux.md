@@ -69,3 +69,45 @@ The single channel's pulser rules hold (see the datasheet, Pulser interface). In
 must be stable from four clock cycles before tx_req rises until tx_req falls. A sel that changes
 while tx_req is high is still obeyed, but only after the active core has left transmit, and
 tx_ready is low meanwhile.
+
+## Figures
+
+Every figure below comes from four extracted cores with the top's estimated bus wiring and the
+sequencer in the loop (Icarus through d_cosim for the transient benches, synthesised kit cells
+for the idle and power-up benches). The rows are our own, with limits from the plan's budget
+table. CI runs the two transient benches at ff_hot, the oxide corner, because a run of four
+extracted cores takes about 9 minutes alone and 10 to 20 minutes on a shared machine.
+`make mux-corners` runs them at tt and ss_cold. The tt and ss_cold columns come from that target
+at commit 5fefc6d (10.2 minutes for the four runs on 8 cores).
+
+| Figure | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| TX on-voltage of the active core, core 3 (V) | at most 0.3 | 0.076 | 0.069 | FF_TX_ON |
+| TX rise of its PMUT pins (ns) | at most 24 | 20.14 | 20.14 | FF_RISE |
+| bootstrap gate-source voltage (V) | at least 3.0 | 4.32 | 3.83 | FF_BOOT |
+| oxide, every device of the four cores, transmit run (V) | at most 5.6 | 5.073 | 4.584 | FF_OXIDE_T |
+| oxide, select run (V) | at most 5.6 | 5.070 | 4.586 | FF_OXIDE_S |
+| parked PMUT pin, transmit run (mV) | at most 50 | 18.6 | 16.1 | FF_PARKED_T |
+| parked PMUT pin, select run (mV) | at most 50 | 18.8 | 16.2 | FF_PARKED_S |
+| spike on the RX bus at the active core's edges (mV) | at most 2 | 0.0118 | 0.0105 | FF_SPIKE |
+| lowest PMUT pin or TX well, transmit run (V) | at least -0.3 | -0.197 | -0.200 | FF_UNDER_T |
+| lowest PMUT pin or TX well, select run (V) | at least -0.3 | -0.068 | -0.063 | FF_UNDER_S |
+| pulses after the change that miss core 2 or move another pin | 0 | 0 | 0 | FF_SERVED |
+| sel change to the old core's shunt opening (us) | printed | 0.427 | 0.427 | FF_HANDOVER |
+| sel change to tx_ready on the new core (us) | printed | 1.007 | 1.007 | FF_READY |
+
+The parked pins sit about 18 mV below ground, not at the 1 mV that the budget gave for the
+pulses alone. When a core's series switch opens at count 2 (the parked cores after a reset, and
+the old core at a handover), its falling gate injects charge into the floating 20 pF pin. The
+pulses then move a parked pin by only about 4.5 mV through the off MT. The worst oxide is on
+logic nodes of the TX half that are kicked above the 5.5 V rail, the mechanism the single
+channel already carries at ff_hot, and the native charger MC passes its model's range by the
+same few millivolts as in the single channel (see the pending list).
+
+![Change of PMUT](mux_select.png)
+
+The picture is drawn by `make mux-plot` from the tt run of `make mux-corners`. sel moves from
+core 1 to core 2 at 3.0 us with the switch in receive. Core 1 climbs to count 2 (its shunt closes
+and then its series switch opens), core 2 joins with its shunt at 3.35 us, core 1 parks at
+3.43 us, and since tx_req rose at 3.2 us core 2 climbs on to transmit, with tx_ready at 4.0 us.
+Both pulses reach pmut2p, and pmut1p stays near ground.
