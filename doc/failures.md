@@ -360,3 +360,32 @@ exactly the sampling instant, 15 ns after the clock edge, raced the sampling pro
 four false failures, so off-edge phases are now applied 0.25 ns early. A bound of 8 samples on
 how recently sel named the core left at count 1 by the post-reset parking was too tight,
 because the core is chosen one dwell before the parking ends; the bound is 16 samples.
+
+## Inner nodes of the multiplexer's cores silently not saved
+
+**Seen.** The first .save cards of the multiplexer's transient benches named the cores' inner
+nodes as in the schematic (xdut.xcore3.xtx_p.g). ngspice gave no error, but 275 of the 442 nodes
+of each core were missing from the raw file, which would have left most devices out of the
+oxide figure.
+
+**Cause.** signoff flattens the inner names of the extracted cell only where it is a top-level
+instance of the deck (xdut.xtx_p_g). Inside the multiplexer's top the cores sit one level down,
+so their nodes are xdut.xcore3.xtx_p_g.
+
+**Fix.** `tools/measure.py saves --flat sucre_core` writes the extracted names, and `vector()`
+tries the name flattened below any level. A check after the fix found the terminals of all 1448
+devices in the raw file.
+
+## A bit-order test that could not tell the orders apart
+
+The first short test of how d_cosim orders the bits of a vector port used outputs that read the
+same either way (a one-hot decode of sel, and sel echoed back). It was replaced by a module with
+a constant output and single-bit echoes, which showed that d_cosim takes the ports in their
+declared order and each vector from its left index down.
+
+## A stray pulse counted twice
+
+The first served-fault count of the select bench judged every PMUT pin against every pulse. The
+P and N pulses run back to back, so a wrong core's P pin that was still high inside the next N
+pulse's window counted twice. A stray pin is now judged on the side of the pulse, and the other
+side by its own pulses and by the parked-pin figure.
