@@ -286,6 +286,16 @@ flow's KLayout DRC and the antenna checker's nets.
 The self-checking testbench, with its reset test that fails on any unknown output, passes on
 the RTL, on the synthesised netlist and on the flow's routed netlist (logic.failures = 0).
 
+## Four-to-one multiplexer
+
+Four SUCRE cores on one pulser pair and one front-end pair form sucre_mux4, with a sequencer
+that keeps one core active and the other three parked (every switch off, G and the p-well at
+ground). sel[1:0] selects the core, is taken after two equal synchronised samples, and must be
+stable from four clock cycles before tx_req rises until tx_req falls. A change of core is made
+from receive through count 2, with both shunts on during the handover, and takes 0.43 us from
+the sel change to the old core's parking. tx_ready is high only while the active core is the
+one that sel names. The states, the rows and their figures are in `doc/mux.md`.
+
 ## Curves
 
 The plots are drawn by `tools/plots.py` (`make plots`) from the tt run folders of the

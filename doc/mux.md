@@ -111,3 +111,33 @@ core 1 to core 2 at 3.0 us with the switch in receive. Core 1 climbs to count 2 
 and then its series switch opens), core 2 joins with its shunt at 3.35 us, core 1 parks at
 3.43 us, and since tx_req rose at 3.2 us core 2 climbs on to transmit, with tx_ready at 4.0 us.
 Both pulses reach pmut2p, and pmut1p stays near ground.
+
+The receive-side and power-up benches run at every corner in CI. The tt column comes from
+`signoff sim` of those benches at commit dad0d40, and the other two from the clean-clone CI run
+named in the review table (DR12).
+
+| Figure | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| RX on-resistance, worst of four cores and both sides (ohm) | at most 100 | 37.7 | CI_RON_SS | CI_RON_FF |
+| crosstalk, parked PMUT to the bus against the active one, 1 MHz (dB under) | at least 40 | 74.6 | CI_XT_SS | CI_XT_FF |
+| count 1 faults of the four cores at power-up, both supply orders | 0 | 0 | CI_PU_SS | CI_PU_FF |
+| vdd5 current with vdd18 absent (uA) | at most 2 | 0.0045 | CI_I5_SS | CI_I5_FF |
+| highest G of any core with vdd18 absent (V) | at most 0.5 | 0.088 | CI_G_SS | CI_G_FF |
+| oxide over both power-up orders (V) | at most 5.6 | 5.000 | CI_OXPU_SS | CI_OXPU_FF |
+
+The on-resistance grows by the bus wiring's 4.5 ohm a core, from 24.2 ohm for core 0, next to
+the pads, to 37.7 ohm for core 3 at tt. The crosstalk is the parked core's 3.6 fF of off
+capacitance and the 1 fF crossings of the bus wiring against the PMUT's 20 pF and the front end.
+
+The multiplexer's receive current with the clock stopped (own row, at most 2 uA at tt) is not
+measured yet and stands on the pending list. Its bench, from power-up through the reset release,
+the parking and the ring-down, took 30 minutes at tt and did not yet find the active core in
+receive while it measured.
+
+The sequencer's testbench makes about 4.15 million checks on the RTL, on the synthesised
+netlist and on the routed netlist, with no failure (`mux_logic`), and the planted fault that
+takes sel from one synchronised sample gives 30 failures. Through the kit's stock flow the
+sequencer routes with no violation in 444 cells (4085 um2 of cells), with setup slack of 3.43 ns
+at the slow corner and hold slack of 0.106 ns at the fast one (`mux_flow`, commit bde95aa).
+
+![Routed multiplexer sequencer](mux_sequencer_layout.png)
