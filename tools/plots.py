@@ -68,23 +68,31 @@ def spike(folder, out):
     _save(figure, out / "spike.png")
 
 
-def system(folder, out):
-    vectors = read_raw(folder / "system.raw")
-    time = vector(vectors, "time")
-    inside = _window(time, 0.0, 16e-6)
-    logic = ["tx_req_level", "tx_ready", "shunt_on", "rx_on", "boot_dis", "boot_chg"]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 5.0), sharex=True,
+def _timeline(vectors, time, inside, logic, analog, height):
+    """Logic lines stacked above, analog nodes below; logic and analog are (vector, label) pairs."""
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], height), sharex=True,
                                          gridspec_kw={"height_ratios": [3, 2]})
-    for offset, name in enumerate(logic):
+    for offset, (name, _) in enumerate(logic):
         top.plot(time[inside] * 1e6, vector(vectors, name)[inside] / 1.8 * 0.8 + 1.1 * (len(logic) - 1 - offset))
     top.set_yticks([1.1 * (len(logic) - 1 - offset) + 0.4 for offset in range(len(logic))])
-    top.set_yticklabels(["tx_req", "tx_ready", "shunt_on", "rx_on", "boot_dis", "boot_chg"])
+    top.set_yticklabels([label for _, label in logic], fontsize="small" if len(logic) > 6 else None)
     top.grid(alpha=0.3)
-    for name, label in (("pmutp", "pmutp"), ("xdut.xtx_p.g", "G of MT_P"), ("rxp", "rxp")):
+    for name, label in analog:
         bottom.plot(time[inside] * 1e6, vector(vectors, name)[inside], label=label, linewidth=0.8)
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("V")
     bottom.grid(alpha=0.3)
+    return figure, top, bottom
+
+
+def system(folder, out):
+    vectors = read_raw(folder / "system.raw")
+    time = vector(vectors, "time")
+    inside = _window(time, 0.0, 16e-6)
+    logic = [("tx_req_level", "tx_req"), ("tx_ready", "tx_ready"), ("shunt_on", "shunt_on"), ("rx_on", "rx_on"),
+             ("boot_dis", "boot_dis"), ("boot_chg", "boot_chg")]
+    analog = [("pmutp", "pmutp"), ("xdut.xtx_p.g", "G of MT_P"), ("rxp", "rxp")]
+    figure, top, bottom = _timeline(vectors, time, inside, logic, analog, 5.0)
     bottom.legend(loc="upper right", fontsize="small")
     top.set_title("One transmit request with a 10 us burst, sequencer in the loop")
     _save(figure, out / "system.png")
@@ -117,18 +125,8 @@ def mux_select(folder, out):
     logic = [("sel1", "sel[1]"), ("sel0", "sel[0]"), ("tx_req_level", "tx_req"), ("tx_ready", "tx_ready"),
              ("shunt_on1", "shunt_on1"), ("rx_on1", "rx_on1"), ("shunt_on2", "shunt_on2"), ("rx_on2", "rx_on2"),
              ("boot_chg2", "boot_chg2")]
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 5.6), sharex=True,
-                                         gridspec_kw={"height_ratios": [3, 2]})
-    for offset, (name, _) in enumerate(logic):
-        top.plot(time[inside] * 1e6, vector(vectors, name)[inside] / 1.8 * 0.8 + 1.1 * (len(logic) - 1 - offset))
-    top.set_yticks([1.1 * (len(logic) - 1 - offset) + 0.4 for offset in range(len(logic))])
-    top.set_yticklabels([label for _, label in logic], fontsize="small")
-    top.grid(alpha=0.3)
-    for name in ("pmut2p", "pmut1p", "rxp"):
-        bottom.plot(time[inside] * 1e6, vector(vectors, name)[inside], label=name, linewidth=0.8)
-    bottom.set_xlabel("time (us)")
-    bottom.set_ylabel("V")
-    bottom.grid(alpha=0.3)
+    analog = [(name, name) for name in ("pmut2p", "pmut1p", "rxp")]
+    figure, top, bottom = _timeline(vectors, time, inside, logic, analog, 5.6)
     bottom.legend(loc="upper left", fontsize="small")
     top.set_title("Change from core 1 to core 2 in receive, with a request during it")
     _save(figure, out / "mux_select.png")
