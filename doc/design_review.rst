@@ -116,7 +116,11 @@ there is one.
        10 minutes. With the keepers, the soft exit and the power-up bench (12 more runs of about
        1.5 minutes each), the clean-clone ``.ci/run`` of 7a388de took 21.6 minutes (8 cores,
        empty HOME, nothing else running): the spec check 1042 s and the faults 90 s. That of
-       e0673ae took 20.4 minutes the same way, with the same figures.
+       e0673ae took 20.4 minutes the same way, with the same figures. With the multiplexer's
+       configuration added (its transient benches at ff_hot only), the clean-clone ``.ci/run`` of
+       dad0d40 took 29.7 minutes (8 cores, empty HOME, with one other simulation job running):
+       the single channel's spec check 824 s and faults 77 s, the multiplexer's spec check 489 s
+       and its fault 170 s, SIGNOFF PASS for all three configurations.
    * - R2-1
      - At count 5 with tx_ready high, tx_req falls just before a clock edge and the pulser,
        never told to stop, starts a 500 ns pulse 10 ns later. The synchronised pin bits still
@@ -227,7 +231,8 @@ there is one.
      - Two runs of about 6.5 us each (``mux_transmit`` and ``mux_select``), run in parallel.
        CI runs them at ff_hot, the oxide corner, and ``make mux-corners`` records tt and
        ss_cold.
-     - CI time (see DR12) and the run times in ``doc/mux.md``
+     - CI time (DR12: 29.7 minutes for the clean-clone run of dad0d40) and the run times in
+       ``doc/mux.md``
    * - M3
      - With one shunt_on line for four cores, all four shunts ramp together at count 1 and
        inject four times the charge into the bus at count 0.

@@ -77,6 +77,7 @@ commit 7a388de, which ended with SIGNOFF PASS for both configurations.
 | Highest G with vdd18 absent (own row) | 0.5 V | 0.088 V at tt |
 | Count 1 reached in both supply orders and held with vdd18 switched off (own row) | 0 faults | 0 |
 | Oxide voltage over both power-up orders (own row) | 5.6 V | 5.500 V at ff_hot |
+| Multiplexer, four extracted cores: TX on-voltage, oxide, parked PMUT pin, RX on-resistance, crosstalk (own rows) | 0.3 V, 5.6 V, 50 mV, 100 Ω, at least 40 dB | 0.090 V, 5.583 V, 21.6 mV at ff_hot, 39.2 Ω at ff_hot, 74.2 dB at ss_cold (`doc/mux.md`) |
 
 Power-up from 0 V in either supply order, and vdd18 switched off again after a reset, is judged
 on the power-up bench. A keeper cell on each level shifter sets its count 1 state from the 5 V

@@ -78,23 +78,26 @@ for the idle and power-up benches). The rows are our own, with limits from the p
 table. CI runs the two transient benches at ff_hot, the oxide corner, because a run of four
 extracted cores takes about 9 minutes alone and 10 to 20 minutes on a shared machine.
 `make mux-corners` runs them at tt and ss_cold. The tt and ss_cold columns come from that target
-at commit 5fefc6d (10.2 minutes for the four runs on 8 cores).
+at commit 5fefc6d (10.2 minutes for the four runs on 8 cores), and the ff_hot column from the
+clean-clone CI run of dad0d40 (see the review table, DR12). The sign-off tags these rows
+"schematic" because the kit's buffers and the sequencer's cells have no layout; the four cores
+are the extracted core in every run.
 
 | Figure | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| TX on-voltage of the active core, core 3 (V) | at most 0.3 | 0.076 | 0.069 | FF_TX_ON |
-| TX rise of its PMUT pins (ns) | at most 24 | 20.14 | 20.14 | FF_RISE |
-| bootstrap gate-source voltage (V) | at least 3.0 | 4.32 | 3.83 | FF_BOOT |
-| oxide, every device of the four cores, transmit run (V) | at most 5.6 | 5.073 | 4.584 | FF_OXIDE_T |
-| oxide, select run (V) | at most 5.6 | 5.070 | 4.586 | FF_OXIDE_S |
-| parked PMUT pin, transmit run (mV) | at most 50 | 18.6 | 16.1 | FF_PARKED_T |
-| parked PMUT pin, select run (mV) | at most 50 | 18.8 | 16.2 | FF_PARKED_S |
-| spike on the RX bus at the active core's edges (mV) | at most 2 | 0.0118 | 0.0105 | FF_SPIKE |
-| lowest PMUT pin or TX well, transmit run (V) | at least -0.3 | -0.197 | -0.200 | FF_UNDER_T |
-| lowest PMUT pin or TX well, select run (V) | at least -0.3 | -0.068 | -0.063 | FF_UNDER_S |
-| pulses after the change that miss core 2 or move another pin | 0 | 0 | 0 | FF_SERVED |
-| sel change to the old core's shunt opening (us) | printed | 0.427 | 0.427 | FF_HANDOVER |
-| sel change to tx_ready on the new core (us) | printed | 1.007 | 1.007 | FF_READY |
+| TX on-voltage of the active core, core 3 (V) | at most 0.3 | 0.076 | 0.069 | 0.090 |
+| TX rise of its PMUT pins (ns) | at most 24 | 20.14 | 20.14 | 20.15 |
+| bootstrap gate-source voltage (V) | at least 3.0 | 4.32 | 3.83 | 4.83 |
+| oxide, every device of the four cores, transmit run (V) | at most 5.6 | 5.073 | 4.584 | 5.583 |
+| oxide, select run (V) | at most 5.6 | 5.070 | 4.586 | 5.569 |
+| parked PMUT pin, transmit run (mV) | at most 50 | 18.6 | 16.1 | 21.3 |
+| parked PMUT pin, select run (mV) | at most 50 | 18.8 | 16.2 | 21.6 |
+| spike on the RX bus at the active core's edges (mV) | at most 2 | 0.0118 | 0.0105 | 0.0144 |
+| lowest PMUT pin or TX well, transmit run (V) | at least -0.3 | -0.197 | -0.200 | -0.191 |
+| lowest PMUT pin or TX well, select run (V) | at least -0.3 | -0.068 | -0.063 | -0.069 |
+| pulses after the change that miss core 2 or move another pin | 0 | 0 | 0 | 0 |
+| sel change to the old core's shunt opening (us) | printed | 0.427 | 0.427 | 0.427 |
+| sel change to tx_ready on the new core (us) | printed | 1.007 | 1.007 | 1.007 |
 
 The parked pins sit about 18 mV below ground, not at the 1 mV that the budget gave for the
 pulses alone. When a core's series switch opens at count 2 (the parked cores after a reset, and
@@ -114,16 +117,16 @@ Both pulses reach pmut2p, and pmut1p stays near ground.
 
 The receive-side and power-up benches run at every corner in CI. The tt column comes from
 `signoff sim` of those benches at commit dad0d40, and the other two from the clean-clone CI run
-named in the review table (DR12).
+of dad0d40.
 
 | Figure | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| RX on-resistance, worst of four cores and both sides (ohm) | at most 100 | 37.7 | CI_RON_SS | CI_RON_FF |
-| crosstalk, parked PMUT to the bus against the active one, 1 MHz (dB under) | at least 40 | 74.6 | CI_XT_SS | CI_XT_FF |
-| count 1 faults of the four cores at power-up, both supply orders | 0 | 0 | CI_PU_SS | CI_PU_FF |
-| vdd5 current with vdd18 absent (uA) | at most 2 | 0.0045 | CI_I5_SS | CI_I5_FF |
-| highest G of any core with vdd18 absent (V) | at most 0.5 | 0.088 | CI_G_SS | CI_G_FF |
-| oxide over both power-up orders (V) | at most 5.6 | 5.000 | CI_OXPU_SS | CI_OXPU_FF |
+| RX on-resistance, worst of four cores and both sides (ohm) | at most 100 | 37.7 | 38.2 | 39.2 |
+| crosstalk, parked PMUT to the bus against the active one, 1 MHz (dB under) | at least 40 | 74.6 | 74.2 | 75.4 |
+| count 1 faults of the four cores at power-up, both supply orders | 0 | 0 | 0 | 0 |
+| vdd5 current with vdd18 absent (uA) | at most 2 | 0.0045 | 0.0030 | 0.096 |
+| highest G of any core with vdd18 absent (V) | at most 0.5 | 0.088 | 0.088 | 0.076 |
+| oxide over both power-up orders (V) | at most 5.6 | 5.000 | 4.500 | 5.500 |
 
 The on-resistance grows by the bus wiring's 4.5 ohm a core, from 24.2 ohm for core 0, next to
 the pads, to 37.7 ohm for core 3 at tt. The crosstalk is the parked core's 3.6 fF of off
