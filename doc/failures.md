@@ -389,3 +389,18 @@ The first served-fault count of the select bench judged every PMUT pin against e
 P and N pulses run back to back, so a wrong core's P pin that was still high inside the next N
 pulse's window counted twice. A stray pin is now judged on the side of the pulse, and the other
 side by its own pulses and by the parked-pin figure.
+
+## False solution of res_xhigh_po in the multiplexer's idle bench
+
+The first run of the multiplexer's idle bench drew 3.9 mA from vdd18. The release resistor in
+core 3's chg shifter had settled with its node at -339 V, the false solution of the kit's
+res_xhigh_po model, reached during a 2 us vdd18 ramp at 20 ns steps with the default solver.
+Ramps of 3 us, KLU and a 2 ns step limit avoid it, and the RX on-resistance and crosstalk decks
+print nothing if the supply current passes 100 uA.
+
+## The kit-cell sequencer miscounts at coarse steps
+
+At a 20 ns step limit the synthesised sequencer's dwell counter skipped and repeated values, so
+the active core never left count 1 within 200 cycles. Gear at 2 ns counts as the RTL does on the
+sequencer alone. The single channel's idle bench has the same fault (its shunts open 181 cycles
+after the clock starts, against 130), which is on the pending list.
