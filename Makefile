@@ -37,7 +37,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 # Switch core layout: one Magic script a leaf cell, one that places and wires them.
 layout: build/layout/sucre_core.gds
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1)

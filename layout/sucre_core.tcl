@@ -1,18 +1,13 @@
 # SUCRE switch core: places the leaf cells and wires them, P side up, N side its mirror image
 # about y = 0. Run from the project root after the leaf scripts.
 
+source layout/procs.tcl
+
 cd build/layout
 drc off
 units internal
 snap internal
 load sucre_core -silent
-
-proc u {x} {return [expr {round($x * 200)}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
 
 # Every shape of a side is drawn twice, at y and at -y.
 proc both {layer x1 y1 x2 y2} {
@@ -40,13 +35,6 @@ proc place {cell name x y {flip 0}} {
         getcell $cell child 0 0 parent [u $x] [u $y]
     }
     identify $name
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make $index
 }
 
 # Floorplan (um)
@@ -210,6 +198,7 @@ foreach {name layer x1 y1 x2 y2} [list \
     vdd5 metal3 [expr {$vdd5_x - 1.0}] 62.0 [expr {$vdd5_x + 1.0}] 64.0 \
     vss metal3 [expr {$vss_x - 1.0}] 62.0 [expr {$vss_x + 1.0}] 64.0 \
 ] {
+    rect $layer $x1 $y1 $x2 $y2
     pin $name [incr port] $layer $x1 $y1 $x2 $y2
 }
 

@@ -24,24 +24,7 @@ set out_x      3.3
 set out_slow_x 5.4
 set out_b_x    22.2
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# li to met1 contact centred on x y
-proc mcon {x y} {
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-}
-
-# met1 to met2 via centred on x y
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
+source layout/procs.tcl
 
 # Substrate or well tap strip under a rail, contacted up to met1
 proc tap {diff contact x1 y1 x2 y2} {
@@ -293,16 +276,10 @@ foreach {x0 side track} [list $stack_r left $track_reset $stack_l right $track_s
 # the keeper (latch_b on the left column at keep_x - 3, latch on the right at keep_x + 3)
 set keep_x 29.6
 set column_bottom 12.4
-proc riser {x y} {
-    via1 $x $y
-    rect metal2 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-}
-riser 12.025 17.0
+pad 12.025 17.0
 rect metal3 11.725 16.7 [expr {$keep_x + 3.3}] 17.3
 rect metal3 [expr {$keep_x + 2.7}] $column_bottom [expr {$keep_x + 3.3}] 17.3
-riser 16.075 15.8
+pad 16.075 15.8
 rect metal3 15.775 15.5 [expr {$keep_x - 2.7}] 16.1
 rect metal3 [expr {$keep_x - 3.3}] $column_bottom [expr {$keep_x - 2.7}] 16.1
 
@@ -319,25 +296,19 @@ load $cell
 # Ports, in the order of the schematic
 set index 1
 foreach {name x} [list in $in_x out $out_x out_b $out_b_x out_slow $out_slow_x] {
-    box values ${x}um 0um [expr {$x + $pin_w}]um ${height}um
-    label $name c metal2
-    port make $index
+    pin $name $index metal2 $x 0 [expr {$x + $pin_w}] $height
     port class [expr {$name eq "in" ? "input" : "output"}]
     port use signal
     incr index
 }
 foreach {name x} [list latch [expr {$keep_x + 2.7}] latch_b [expr {$keep_x - 3.3}]] {
-    box values ${x}um ${column_bottom}um [expr {$x + 0.6}]um [expr {$column_bottom + 0.6}]um
-    label $name c metal3
-    port make $index
+    pin $name $index metal3 $x $column_bottom [expr {$x + 0.6}] [expr {$column_bottom + 0.6}]
     port class bidirectional
     port use signal
     incr index
 }
 foreach {name rail} [list vdd18 $vdd18_rail vdd5 $vdd5_rail vss $vss_rail] {
-    box values 0um [lindex $rail 0]um 0.5um [lindex $rail 1]um
-    label $name c metal1
-    port make $index
+    pin $name $index metal1 0 [lindex $rail 0] 0.5 [lindex $rail 1]
     port class bidirectional
     port use [expr {$name eq "vss" ? "ground" : "power"}]
     incr index

@@ -20,16 +20,7 @@ set mr_cy    22.635
 # from pmut to rx, against 3.6 fF this way for a few ohms more.
 set mr_strips {viadrn -50 viasrc +50 diffcov 70}
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name index x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c metal2
-    port make $index
-}
+source layout/procs.tcl
 
 # Source and drain strip centres from the left, generator pitch 0.79 at L 0.5
 proc strip {cx i} {
@@ -135,11 +126,11 @@ rect metal2 3.0 0 4.0 $top
 # Flatten and label
 flatten $cell
 load $cell
-pin pmut     1 $left [expr {$height - 1.0}] $right $height
-pin rx       2 [expr {$width - 1.5}] [expr {$rx_y1 - 0.5}] $width [expr {$rx_y2 + 0.5}]
-pin rx_on    3 1.4 0 2.4 1.0
-pin shunt_on 4 3.0 0 4.0 1.0
-pin vss      5 $vss_x1 0 $vss_x2 $vss_y2
+pin pmut     1 metal2 $left [expr {$height - 1.0}] $right $height
+pin rx       2 metal2 [expr {$width - 1.5}] [expr {$rx_y1 - 0.5}] $width [expr {$rx_y2 + 0.5}]
+pin rx_on    3 metal2 1.4 0 2.4 1.0
+pin shunt_on 4 metal2 3.0 0 4.0 1.0
+pin vss      5 metal2 $vss_x1 0 $vss_x2 $vss_y2
 
 file mkdir build/layout
 cellname filepath $cell build/layout

@@ -12,16 +12,7 @@ set mp2_x   8.78    ;# 1.5 um from the MN2 ring to the n-well
 set mp1_x   11.41   ;# shares a tap column with MP2, pitch 2.63
 set gap     6.2     ;# pmut_low drop between the MN2 ring and the n-well
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name index x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c metal2
-    port make $index
-}
+source layout/procs.tcl
 
 proc device {type x y params} {
     set defaults [sky130::sky130_fd_pr__${type}_g5v0d10v5_defaults]
@@ -92,11 +83,11 @@ drop [expr {$mp1_x + 0.55}] [expr {$yc - 2.2}] [expr {$mp1_x + 1.55}] [expr {$yc
 # Flatten and label
 flatten $cell
 load $cell
-pin pmut     1 $pmut_x1 [expr {$height - 1.0}] $pmut_x2 $height
-pin well_rx  2 [expr {$mn2_x - 0.5}] 0 [expr {$mn2_x + 0.5}] 1.0
-pin pmut_low 3 [expr {$gap - 0.5}] 0 [expr {$gap + 0.5}] 1.0
-pin vdd18    4 [expr {$mp1_x + 0.55}] 0 [expr {$mp1_x + 1.55}] 1.0
-pin vss      5 [expr {$mn1_x - 0.5}] 0 [expr {$mn1_x + 0.5}] 1.0
+pin pmut     1 metal2 $pmut_x1 [expr {$height - 1.0}] $pmut_x2 $height
+pin well_rx  2 metal2 [expr {$mn2_x - 0.5}] 0 [expr {$mn2_x + 0.5}] 1.0
+pin pmut_low 3 metal2 [expr {$gap - 0.5}] 0 [expr {$gap + 0.5}] 1.0
+pin vdd18    4 metal2 [expr {$mp1_x + 0.55}] 0 [expr {$mp1_x + 1.55}] 1.0
+pin vss      5 metal2 [expr {$mn1_x - 0.5}] 0 [expr {$mn1_x + 0.5}] 1.0
 
 file mkdir build/layout
 cellname filepath $cell build/layout

@@ -27,12 +27,8 @@ units internal
 snap internal
 load sucre_tx_draw -silent
 
-# Helpers
-proc u {x} {return [expr {round($x * 200)}]}
-proc rect {layer x1 y1 x2 y2} {
-    box [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
+source layout/procs.tcl
+
 proc finger {name} {
     lassign $::size($name) w l nf
     return [list [expr {double($w) / $nf}] $l $nf]
@@ -63,25 +59,6 @@ proc col {name cx j} {
 proc gate {name cx i} {
     lassign [finger $name] w l nf
     return [expr {$cx + ($i - ($nf - 1) / 2.0) * ($l + 0.29)}]
-}
-# Via pads extend the metal in x, since the via rules want extra overlap in one direction
-proc via1 {x y} {
-    rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    rect metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-proc via1_col {x y1 y2} {
-    rect metal1 [expr {$x-0.13}] [expr {$y1-0.05}] [expr {$x+0.13}] [expr {$y2+0.05}]
-    rect via1 [expr {$x-0.13}] $y1 [expr {$x+0.13}] $y2
-}
-proc via2 {x y} {
-    rect metal2 [expr {$x-0.19}] [expr {$y-0.14}] [expr {$x+0.19}] [expr {$y+0.14}]
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-}
-proc via3 {x y} {
-    rect metal3 [expr {$x-0.19}] [expr {$y-0.16}] [expr {$x+0.19}] [expr {$y+0.16}]
-    rect metal4 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 proc vstrip {x y1 y2} {rect metal1 [expr {$x-0.115}] $y1 [expr {$x+0.115}] $y2}
 proc track {layer y x1 x2 {h 0.3}} {rect $layer $x1 $y $x2 [expr {$y+$h}]}
@@ -206,9 +183,9 @@ lassign [finger MT] w l nf
 for {set j 0} {$j <= $nf} {incr j} {
     set x [col MT $xMT $j]
     if {$j % 2} {
-        via1_col $x [expr {$yA+0.8}] [expr {$yA+4.4}]
+        via1_column $x [expr {$yA+0.8}] [expr {$yA+4.4}]
     } else {
-        via1_col $x [expr {$yA-4.4}] [expr {$yA-0.8}]
+        via1_column $x [expr {$yA-4.4}] [expr {$yA-0.8}]
     }
 }
 rect metal2 [expr {[col MT $xMT 0]-0.2}] [expr {$yA+0.6}] [expr {[col MT $xMT $nf]+0.2}] [expr {$yA+4.6}]
@@ -219,12 +196,12 @@ rect metal2 1.0 0 5.0 $cell_h
 # G: MT gates, MWT gate, MC drains, bootstrap capacitor top plates
 rect metal1 [expr {[gate MT $xMT 0]-0.23}] [expr {$yA+5.16}] 24.4 [expr {$yA+5.5}]
 rect metal1 [expr {$xMWT-0.23}] [expr {$yA+2.505}] [expr {$xMWT+0.23}] [expr {$yA+5.5}]
-via1 24.1 [expr {$yA+5.33}]
+via1_wide 24.1 [expr {$yA+5.33}]
 rect metal2 23.8 [expr {$yA+0.6}] 24.4 [expr {$yA+5.6}]
 rect metal2 23.8 [expr {$yA+0.6}] 40.5 [expr {$yA+4.6}]
 
 # MWT: source on pmut, drain tied to its PW taps and taken down to MWG
-via1_col [expr {$xMWT-0.395}] [expr {$yA-2.4}] [expr {$yA-0.8}]
+via1_column [expr {$xMWT-0.395}] [expr {$yA-2.4}] [expr {$yA-0.8}]
 tie [expr {$xMWT+0.395}] [expr {$xMWT+1.065}] [expr {$yA+1.0}]
 vstrip [expr {$xMWT+0.395}] [expr {$yMWG+5.0}] [expr {$yA-2.5}]
 
@@ -233,9 +210,9 @@ lassign [finger MC] w l nf
 for {set j 0} {$j <= $nf} {incr j} {
     set x [col MC $xMC $j]
     if {$j % 2} {
-        via1_col $x [expr {$yA+0.8}] [expr {$yA+4.4}]
+        via1_column $x [expr {$yA+0.8}] [expr {$yA+4.4}]
     } else {
-        via1_col $x [expr {$yA-4.4}] [expr {$yA-0.8}]
+        via1_column $x [expr {$yA-4.4}] [expr {$yA-0.8}]
     }
 }
 rect metal1 [expr {$xNr-0.145}] [expr {$yA-5.5}] [expr {[gate MC $xMC 9]+0.43}] [expr {$yA-5.16}]
@@ -246,9 +223,9 @@ lassign [finger MBN] w l nf
 for {set j 0} {$j <= $nf} {incr j} {
     set x [col MBN $xMBN $j]
     if {$j % 2} {
-        via1_col $x [expr {$yA-4.4}] [expr {$yA-0.8}]
+        via1_column $x [expr {$yA-4.4}] [expr {$yA-0.8}]
     } else {
-        via1_col $x [expr {$yA+0.8}] [expr {$yA+4.4}]
+        via1_column $x [expr {$yA+0.8}] [expr {$yA+4.4}]
     }
 }
 rect metal2 [expr {[col MC $xMC 0]-0.2}] [expr {$yA-4.6}] [expr {[col MBN $xMBN $nf]+0.2}] [expr {$yA-0.6}]
@@ -256,8 +233,8 @@ rect metal2 [expr {[col MBN $xMBN 0]-0.2}] [expr {$yA+0.6}] [expr {[col MBN $xMB
 rect metal2 49.0 [expr {$yA+0.6}] 52.0 [expr {$yA+6.9}]
 rect viali 49.2 [expr {$yA+5.88}] 51.8 [expr {$yA+6.05}]
 rect metal1 49.0 [expr {$yA+5.8}] 52.0 $cell_h
-via1 49.5 [expr {$yA+6.6}]
-via1 51.5 [expr {$yA+6.6}]
+via1_wide 49.5 [expr {$yA+6.6}]
+via1_wide 51.5 [expr {$yA+6.6}]
 rect metal1 [expr {[gate MBN $xMBN 0]-0.23}] [expr {$yA-5.5}] [expr {[gate MBN $xMBN 19]+1.2}] [expr {$yA-5.16}]
 rect metal2 54.2 25.3 54.8 [expr {$yA-0.6}]
 
@@ -294,20 +271,20 @@ foreach {k net} $gates {
     if {![dict exists $mid $net]} {
         set ytr [dict get $top $net]
         rect metal1 [expr {$c($k)-0.23}] [expr {$yNd + 0.16}] [expr {$c($k)+0.23}] [expr {$ytr+0.3}]
-        via1 $c($k) [expr {$ytr+0.15}]
+        via1_wide $c($k) [expr {$ytr+0.15}]
         continue
     }
     set ytr [dict get $mid $net]
     set ybot [expr {[lindex $logic [expr {$k*3 + 2}]] eq "" ? $ytr - 0.1 : $yNd + 0.16}]
     rect metal1 [expr {$c($k)-0.23}] $ybot [expr {$c($k)+0.23}] [expr {$yPd-0.205}]
-    via1 $c($k) [expr {$ytr+0.15}]
+    via1_wide $c($k) [expr {$ytr+0.15}]
 }
 foreach {net y} $mid {
     set xs {}
     foreach {k n} $gates {if {$n eq $net} {lappend xs $c($k)}}
     lappend xs [dict get $vert $net]
     track metal2 $y [expr {[tcl::mathfunc::min {*}$xs]-0.3}] [expr {[tcl::mathfunc::max {*}$xs]+0.3}]
-    via1 [dict get $vert $net] [expr {$y+0.15}]
+    via1_wide [dict get $vert $net] [expr {$y+0.15}]
 }
 
 # PMOS strips up to the top tracks, NMOS strips down to the bottom tracks
@@ -335,14 +312,14 @@ foreach {row strips} [list p $pstrips n $nstrips] {
             if {$row eq "p" && [dict exists $top $net]} {
                 set yt [dict get $top $net]
                 vstrip $x $y0 [expr {$yt+0.3}]
-                via1 $x [expr {$yt+0.15}]
+                via1_wide $x [expr {$yt+0.15}]
             } elseif {$row eq "n" && $net eq "vss"} {
                 vstrip $x 2.8 $y0
-                via1 $x 3.05
+                via1_wide $x 3.05
             } elseif {$row eq "n" && [dict exists $bot $net]} {
                 set yt [dict get $bot $net]
                 vstrip $x $yt $y0
-                via1 $x [expr {$yt+0.15}]
+                via1_wide $x [expr {$yt+0.15}]
             } else {
                 dict lappend jump $row$net $x $y0
             }
@@ -379,33 +356,33 @@ foreach {net y} $bot {
     track metal2 $y [expr {[tcl::mathfunc::min {*}$xs]-0.3}] [expr {[tcl::mathfunc::max {*}$xs]+0.3}]
 }
 track metal2 2.8 [expr {$c(0)-0.395-0.3}] [expr {$cell_w-0.01}] 0.5
-via1 [expr {$cell_w-0.2}] 3.05
+via1_wide [expr {$cell_w-0.2}] 3.05
 
 # Channel to channel links at the right end, chg and dis down to their pins
 foreach {net x} $vert {
     if {$net in {chg dis}} {
         rect metal1 [expr {$x-0.15}] 0.9 [expr {$x+0.15}] [expr {[dict get $mid $net]+0.3}]
-        via1 $x 1.2
+        via1_wide $x 1.2
         continue
     }
     set y1 [dict get $bot $net]
     set y2 [expr {$net eq "mbn_g" ? $yA-5.16 : [dict get $top $net]+0.3}]
     rect metal1 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
-    via1 $x [expr {$y1+0.15}]
-    via1 $x [expr {[dict get $top $net]+0.15}]
+    via1_wide $x [expr {$y1+0.15}]
+    via1_wide $x [expr {[dict get $top $net]+0.15}]
 }
 # MBN's gate strip runs on over the new columns to the mbn_g link
 rect metal1 [expr {[gate MBN $xMBN 19]}] [expr {$yA-5.5}] [expr {[dict get $vert mbn_g]+0.15}] [expr {$yA-5.16}]
 
 # vdd5: MC gate, deep n-well ring, logic top track, pin
 rect metal1 29.0 [dict get $top vdd5] 29.4 [expr {$yA-5.16}]
-via1 29.2 [expr {[dict get $top vdd5]+0.15}]
+via1_wide 29.2 [expr {[dict get $top vdd5]+0.15}]
 rect metal2 27.0 0 29.0 [expr {[dict get $top vdd5]+0.3}]
 track metal2 [dict get $top vdd5] 27.0 $c(0)
 
 # MWG: drain PW from above, gate well_rx down to its pin, source on vss
 rect metal1 [expr {$xMWG-0.23}] 0.9 [expr {$xMWG+0.23}] [expr {$yMWG-5.005}]
-via1 $xMWG 1.2
+via1_wide $xMWG 1.2
 tie [expr {$xMWG+0.395}] [expr {$xMWG+1.065}] $yMWG
 rect viali [expr {$xMWG+0.98}] [expr {$yMWG-5.4}] [expr {$xMWG+1.15}] [expr {$yMWG+5.4}]
 rect metal1 [expr {$xMWG+0.92}] 0.2 [expr {$xMWG+1.21}] [expr {$yMWG+5.46}]
@@ -417,13 +394,13 @@ set xTap 30.0
 mos MWD nfet_g5v0d10v5 $xMWD $yMWD topc 0
 tie [expr {$xMWD-0.395}] [expr {$xMWD-1.065}] $yMWD
 rect metal1 [expr {$xMWG+0.92}] [expr {$yMWD-0.175}] [expr {$xMWD-0.25}] [expr {$yMWD+0.175}]
-via1 [expr {$xMWG-0.395}] [expr {$yMWD+0.6}]
-via1 [expr {$xMWD+0.395}] [expr {$yMWD+0.6}]
+via1_wide [expr {$xMWG-0.395}] [expr {$yMWD+0.6}]
+via1_wide [expr {$xMWD+0.395}] [expr {$yMWD+0.6}]
 rect metal2 [expr {$xMWG-0.555}] [expr {$yMWD+0.47}] [expr {$xMWD+0.555}] [expr {$yMWD+0.73}]
 set ymbn [dict get $mid mbn_g]
 rect metal1 [expr {$xMWD-0.23}] [expr {$ymbn-0.01}] [expr {$xMWD+0.23}] [expr {$yMWD-1.16}]
 rect metal1 [expr {$xMWD-0.23}] [expr {$ymbn-0.01}] [expr {$xTap+0.16}] [expr {$ymbn+0.31}]
-via1 $xTap [expr {$ymbn+0.15}]
+via1_wide $xTap [expr {$ymbn+0.15}]
 track metal2 $ymbn [expr {$xTap-0.3}] $c(6)
 
 # Capacitor plates: one met3 bottom plate on pmut, met4 tops joined to G
@@ -472,13 +449,12 @@ set pins [list \
     vdd5    {27.0 0 29.0 2.0} \
     vss     {57.5 0 59.5 1.6} \
 ]
-via1 58.5 0.2
+via1_wide 58.5 0.2
 set order {tx pmut chg dis well_rx vdd5 vss}
 foreach {name r} $pins {
     lassign $r x1 y1 x2 y2
     rect metal2 $x1 $y1 $x2 $y2
-    label $name c metal2
-    port make [expr {[lsearch $order $name] + 1}]
+    pin $name [expr {[lsearch $order $name] + 1}] metal2 $x1 $y1 $x2 $y2
 }
 
 # Write from inside the output folder, since a save with a path renames the cell
