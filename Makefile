@@ -34,15 +34,22 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	    -o $(CURDIR)/$(@D) -N $(@F) $< >/dev/null
 	@grep -q '^\*\*\.subckt $*' $@ || (echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1)
 
-# Switch core layout: one Magic script a leaf cell, one that places and wires them.
-layout: build/layout/sucre_core.gds
+# Switch core layout: one Magic script a leaf cell, one that places and wires them, and the
+# core's LEF abstract.
+layout: build/layout/sucre_core.gds build/layout/sucre_core.lef
 
+# A script that loads its cell would draw over the last build's .mag, so that goes first.
 build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p $(@D)
+	@rm -f build/layout/$*.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	@test -s $@ || (echo "magic wrote no $@"; tail -20 build/layout/$*.log; exit 1)
 
 build/layout/sucre_core.gds: $(CELLS:%=build/layout/%.gds)
+
+build/layout/sucre_core.lef: build/layout/sucre_core.gds layout/abstract.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/abstract.tcl > build/layout/sucre_core_lef.log 2>&1 || (tail -20 build/layout/sucre_core_lef.log; exit 1)
+	@grep -q '^END sucre_core' $@ || (echo "magic wrote no macro to $@"; tail -20 build/layout/sucre_core_lef.log; exit 1)
 
 # the single channel's sequencer and the multiplexer's
 SEQUENCERS := sucre_seq sucre_mux_seq

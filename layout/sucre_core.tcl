@@ -47,6 +47,7 @@ set tx_x 100.0
 set tx_y 65.0
 set left -14.0
 set right 174.0
+set top [expr {$tx_y + 42.0}]
 
 # Level shifters, one row across the axis, each with its keeper in its free corner.
 # The keeper pulls down its left pad (latch_b), or latch when turned around for chg.
@@ -64,12 +65,12 @@ place sucre_sense xsense_n $sense_x $rx_y 1
 place sucre_tx xtx_p $tx_x $tx_y
 place sucre_tx xtx_n $tx_x $tx_y 1
 
-# Supply straps at the left edge, met3
+# Supply straps at the left edge, met3, from the bottom edge to the top edge
 set vdd5_x -11.0
 set vdd18_x -7.5
 set vss_x -4.0
 foreach x [list $vdd5_x $vdd18_x $vss_x] {
-    rect metal3 [expr {$x-1.0}] -64.0 [expr {$x+1.0}] 64.0
+    rect metal3 [expr {$x-1.0}] [expr {-$top}] [expr {$x+1.0}] $top
 }
 
 # Level shifter rails run out to their straps on met1
@@ -177,29 +178,37 @@ foreach {index y} {0 -9.0 1 -7.0 3 -5.0 4 -3.0} {
     stack $x $y metal2 metal4 0
 }
 
-# Ports, in the order of the schematic
-set tx_top [expr {$tx_y + 42.0}]
+# Ports, in the order of the schematic, each with its direction and use for the LEF
 set port 0
-foreach {name layer x1 y1 x2 y2} [list \
-    txp metal2 [expr {$tx_x + 11.3}] [expr {$tx_top - 2.0}] [expr {$tx_x + 15.3}] $tx_top \
-    txn metal2 [expr {$tx_x + 11.3}] [expr {-$tx_top}] [expr {$tx_x + 15.3}] [expr {2.0 - $tx_top}] \
-    pmutp metal2 [expr {$tx_x + 1.0}] [expr {$tx_top - 2.0}] [expr {$tx_x + 5.0}] $tx_top \
-    pmutn metal2 [expr {$tx_x + 1.0}] [expr {-$tx_top}] [expr {$tx_x + 5.0}] [expr {2.0 - $tx_top}] \
-    rxp metal2 [expr {$right - 2.0}] [expr {$rx_y + 15.405}] $right [expr {$rx_y + 17.405}] \
-    rxn metal2 [expr {$right - 2.0}] [expr {-$rx_y - 17.405}] $right [expr {-$rx_y - 15.405}] \
-    shunt_on metal4 $left -9.5 [expr {$left + 1.0}] -8.5 \
-    rx_on metal4 $left -7.5 [expr {$left + 1.0}] -6.5 \
-    well_rx metal4 $left 17.3 [expr {$left + 1.0}] 18.3 \
-    boot_dis metal4 $left -5.5 [expr {$left + 1.0}] -4.5 \
-    boot_chg metal4 $left -3.5 [expr {$left + 1.0}] -2.5 \
-    pmut_low_p metal4 $left 22.9 [expr {$left + 1.0}] 23.9 \
-    pmut_low_n metal4 $left -23.9 [expr {$left + 1.0}] -22.9 \
-    vdd18 metal3 [expr {$vdd18_x - 1.0}] 62.0 [expr {$vdd18_x + 1.0}] 64.0 \
-    vdd5 metal3 [expr {$vdd5_x - 1.0}] 62.0 [expr {$vdd5_x + 1.0}] 64.0 \
-    vss metal3 [expr {$vss_x - 1.0}] 62.0 [expr {$vss_x + 1.0}] 64.0 \
+foreach {name class layer x1 y1 x2 y2} [list \
+    txp input metal2 [expr {$tx_x + 11.3}] [expr {$top - 2.0}] [expr {$tx_x + 15.3}] $top \
+    txn input metal2 [expr {$tx_x + 11.3}] [expr {-$top}] [expr {$tx_x + 15.3}] [expr {2.0 - $top}] \
+    pmutp bidirectional metal2 [expr {$tx_x + 1.0}] [expr {$top - 2.0}] [expr {$tx_x + 5.0}] $top \
+    pmutn bidirectional metal2 [expr {$tx_x + 1.0}] [expr {-$top}] [expr {$tx_x + 5.0}] [expr {2.0 - $top}] \
+    rxp output metal2 [expr {$right - 2.0}] [expr {$rx_y + 15.405}] $right [expr {$rx_y + 17.405}] \
+    rxn output metal2 [expr {$right - 2.0}] [expr {-$rx_y - 17.405}] $right [expr {-$rx_y - 15.405}] \
+    shunt_on input metal4 $left -9.5 [expr {$left + 1.0}] -8.5 \
+    rx_on input metal4 $left -7.5 [expr {$left + 1.0}] -6.5 \
+    well_rx input metal4 $left 17.3 [expr {$left + 1.0}] 18.3 \
+    boot_dis input metal4 $left -5.5 [expr {$left + 1.0}] -4.5 \
+    boot_chg input metal4 $left -3.5 [expr {$left + 1.0}] -2.5 \
+    pmut_low_p output metal4 $left 22.9 [expr {$left + 1.0}] 23.9 \
+    pmut_low_n output metal4 $left -23.9 [expr {$left + 1.0}] -22.9 \
+    vdd18 bidirectional metal3 [expr {$vdd18_x - 1.0}] [expr {$top - 2.0}] [expr {$vdd18_x + 1.0}] $top \
+    vdd5 bidirectional metal3 [expr {$vdd5_x - 1.0}] [expr {$top - 2.0}] [expr {$vdd5_x + 1.0}] $top \
+    vss bidirectional metal3 [expr {$vss_x - 1.0}] [expr {$top - 2.0}] [expr {$vss_x + 1.0}] $top \
 ] {
     rect $layer $x1 $y1 $x2 $y2
     pin $name [incr port] $layer $x1 $y1 $x2 $y2
+    port class $class
+    port use [expr {$name eq "vss" ? "ground" : $name in {vdd18 vdd5} ? "power" : "signal"}]
+}
+
+# The supply straps end on the bottom edge too, labelled there as the same ports
+foreach {name x} [list vdd18 $vdd18_x vdd5 $vdd5_x vss $vss_x] index {14 15 16} {
+    pin $name $index metal3 [expr {$x - 1.0}] [expr {-$top}] [expr {$x + 1.0}] [expr {2.0 - $top}]
+    port class bidirectional
+    port use [expr {$name eq "vss" ? "ground" : "power"}]
 }
 
 save sucre_core

@@ -107,14 +107,31 @@ for sel and the figures, and `signoff/sucre_mux.toml` holds its rows, which are 
 
 The switch core (level shifters, TX halves, RX halves and sense cells, without the sequencer) is
 drawn by Magic scripts in `layout/`, one for each leaf cell and `sucre_core.tcl`, which places
-and wires them. `make layout` writes the GDS under `build/layout/`. The TX halves sit at the
+and wires them. The drawing procs they share (rectangles, contacts, vias and port labels) are in
+`layout/procs.tcl`. `make layout` writes the GDS under `build/layout/`. The TX halves sit at the
 outer edges, each in its own deep n-well on vdd5, with a grounded substrate strip between them
 and the RX row. The five level shifters form one row across the middle, each with its power-up
 keeper in its free corner, and the N side is the mirror image of the P side. The picture above
 is made from the GDS by `tools/layout_png.py`.
 
-We traded area for isolation. The core is about 188 um by 215 um (40355 um2, the
-`sucre_core.area_um2` figure of `signoff run signoff/sucre_core.toml`), and much of it is
+Every port lies on the cell's outline, on metal, where the level above can reach it.
+
+| Pins | Edge | Layer |
+|---|---|---|
+| txp, pmutp | top | met2 |
+| txn, pmutn | bottom | met2 |
+| rxp, rxn | right | met2 |
+| shunt_on, rx_on, well_rx, boot_dis, boot_chg, pmut_low_p, pmut_low_n | left | met4 |
+| vdd18, vdd5, vss | top and bottom, at the ends of the supply straps along the left edge | met3 |
+
+`make layout` also writes the core's LEF abstract, `build/layout/sucre_core.lef` (Magic's
+`lef write -hide`, CLASS BLOCK). Its pins are the ports' metal running in from the edges, and
+everything else from li1 to met4 is covered by obstructions, so the level above connects at the
+edges and routes nothing across the switch below met5. `signoff run signoff/sucre_core.toml`
+checks its size, its pins and that it covers all of the core's metal.
+
+We traded area for isolation. The core is 188 um by 214 um (40355 um2 with the implant margins,
+the `sucre_core.area_um2` figure of `signoff run signoff/sucre_core.toml`), and much of it is
 routing channel, so that no PMUT wire runs beside an RX wire or a series gate wire. The
 extracted capacitances that matter are below (`signoff extract signoff/sucre_core.toml` on
 this commit).
