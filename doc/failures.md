@@ -320,7 +320,7 @@ run mbn_g_b beside vdd5 or an empty slot in every channel, and MGN2's gate goes 
 boot_b's top track, so the middle channel has room for the gaps. MGP went to 1u/1u, which
 still lets MGN2 win while boot_b is high.
 
-## Planted faults for the keepers that could not be judged
+## Planted faults for the keepers that could not be judged at first
 
 **Seen.** Two planted slips of the keepers, each a patch run by the sign-off's fault check on the
 power-up bench. The first left the chg keeper the same way round as the other four, in the core
@@ -329,13 +329,21 @@ real, but in the clean-clone run of 50325ff every mismatch sample of the faulted
 with "could not find a valid modelname". The second left out the met1 strip from MKS's source to
 vss in the keeper's layout, and the bench printed no figure: "no vector xdut.xtx_p.g".
 
-**Cause.** Turned the wrong way, the keeper's shapes land on the shifter's in a way the flipped
-cell never does, and the extraction makes a device of a size that the kit's mismatch models do
-not bin. Under a layout fault only the nets labelled in the core's top cell can be probed, and
-G sits inside the TX half.
+**Cause.** The core's layout script loaded the last build's sucre_core.mag and drew on top of
+it, and the fault's copy of the project carries that build. The patched script therefore drew
+the chg keeper the new way round over the old one, and where the two copies overlapped Magic
+extracted a device 0.05 um long, which no model bin holds. The nominal single run had been made
+from a clean build. Under a layout fault that LVS rejects, only the nets labelled in the core's
+top cell can be probed, and G sits inside the TX half.
 
-**Fix.** None yet. Both were taken out of the sign-off configuration, and the pending list keeps
-the keepers without a planted fault.
+**Fix.** The layout rule deletes the cell's .mag before the script runs, so a build draws from
+nothing. The planted fault chg_keeper_unturned now turns the chg keeper the wrong way in the
+layout and in the core netlist alike, so LVS passes and the bench reads G by its schematic name.
+A configuration holding only the power-up bench and this fault (`signoff run` on a scratch copy
+of signoff/sucre.toml at commit 2bf40e9, with the patch under tests/faults/) caught it in
+powerup_bootstrap_off, with G at 5.06 V at ff_hot sample 1 and 4 of 9 mismatch runs over the
+0.5 V row, while the same rows passed without it. chg itself came up at vdd5 in every run with
+the fault. The slip with the missing vss strip was not taken up again.
 
 ## tx_ready held after sel moved off the active core
 
