@@ -211,8 +211,10 @@ path, since the release waits for boot_b itself and not for a step of the sequen
 The figures below are from `signoff sim signoff/sucre.toml system --corner CORNER --samples 0`
 on the extracted core, before the change (commit def19fb, measured with the system bench of
 6343023) and after it (commit 018d843, before the keepers were merged). The pin undershoot row is
-the project's own and holds at least -0.3 V at every corner. The final design, with the keepers,
-gives the same figures to the third digit in the run under Electrical characteristics.
+the project's own and holds at least -0.3 V at every corner. The final design, with the keepers
+and its ports on the outline, was run the same way at commit 2bf40e9
+(`signoff sim signoff/sucre.toml system --corner tt,ss_cold,ff_hot --samples 0`), and gives the
+figures of the second table.
 
 | Figure | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
 |---|---|---|---|---|---|---|
@@ -223,6 +225,16 @@ gives the same figures to the third digit in the run under Electrical characteri
 | system.charger_vds_v | 4.379 V | 4.379 V | 3.889 V | 3.889 V | 4.908 V | 4.907 V |
 | system.charger_vbs_v | -5.098 V | -5.011 V | -4.595 V | -4.510 V | -5.597 V | -5.512 V |
 | system.charger_vgs_v | 5.045 V | 5.041 V | 4.543 V | 4.539 V | 5.545 V | 5.542 V |
+
+| Figure, final design (2bf40e9) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| system.pin_undershoot_v | -0.194 V | -0.198 V | -0.188 V |
+| system.g_dip_mv | 41.1 mV | 38.8 mV | 41.7 mV |
+| system.boot_vgs_v | 4.315 V | 3.830 V | 4.832 V |
+| system.oxide_v | 5.073 V | 4.586 V | 5.583 V |
+| system.charger_vds_v | 4.379 V | 3.889 V | 4.907 V |
+| system.charger_vbs_v | -5.011 V | -4.510 V | -5.512 V |
+| system.charger_vgs_v | 5.041 V | 4.539 V | 5.542 V |
 
 The worst pin figure after the change is the PMUT's own ring-down after the third exit of the
 run, which carries on while the pin floats between counts 3 and 1. The oxide figure at ff_hot
