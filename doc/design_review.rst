@@ -6,7 +6,8 @@ concrete cases by hand. A second reading of the plan and the specification added
 The first cut was then reviewed as built, with short decks of the reviewer's own, which added
 R1 to R5 and closed the question left open in DR9. A review of the signed-off channel with its
 core drawn and extracted added R6 to R9, and the plan of the four-to-one multiplexer was read
-the same way, by hand arithmetic, which added M1 to M6. Each serious finding has a run or test in the project
+the same way, by hand arithmetic, which added M1 to M6. A reading of the channel after the
+power-up and exit repairs, with runs at corners that no configuration names, added R10 to R12. Each serious finding has a run or test in the project
 that would show it again. Minor findings name the figure that tracks them where
 there is one.
 
@@ -259,3 +260,32 @@ there is one.
      - The single channel keeps the 10 us burst, the reset in transmit and its mismatch rows, and
        runs them on the same cores in every CI run.
      - ``signoff/sucre.toml`` (system, spike, powerup at three corners with samples)
+   * - R10
+     - No planted fault guards the keepers. The two tried before could not be judged: the chg
+       keeper turned the wrong way stopped every mismatch run with a device of no model bin, and
+       under a layout fault the power-up bench could not probe G inside the TX half.
+     - minor
+     - The device without a bin came from the layout rule, which drew the patched core over the
+       last build's cell. The rule now deletes the cell first. The planted fault
+       chg_keeper_unturned turns the chg keeper like the other four in the layout and in the
+       core netlist alike, so LVS passes and G keeps its schematic name in the extracted
+       netlist.
+     - Planted fault chg_keeper_unturned, caught by row powerup_bootstrap_off (G at 5.06 V at
+       ff_hot sample 1 in a run of the power-up bench and this fault alone at 2bf40e9; chg at
+       vdd5 in every run)
+   * - R11
+     - The worst oxide voltage is 5.583 V at ff_hot and 5.5796 V at the hot ss crossing, on logic
+       nodes of the TX half kicked above the 5.5 V rail, 17 to 20 mV under the row.
+     - minor
+     - A goal, not a repair. The design failures tell how the margin came about (boot_b pushed
+       above vdd5 at a reset, mbn_g_b kicked above vdd5, the inner nodes of the new boot_b
+       drive).
+     - ``system.oxide_v`` (row oxide_stress) and ``mux_transmit.oxide_v``
+   * - R12
+     - Every leaf layout script defines its own rect, contact and via procs, and a drawn
+       multiplexer top would need them again.
+     - minor
+     - ``layout/procs.tcl`` holds them and every layout script sources it. The GDS of every
+       cell was compared shape by shape before and after, with a KLayout XOR of each cell, and
+       came out identical.
+     - ``make layout`` and the DRC and LVS of ``signoff/sucre_core.toml``
