@@ -197,7 +197,7 @@ DRC (the kit's KLayout deck and Magic's full rules), its LVS against the cell ne
 RX on-resistance on the core alone. `signoff/sucre_mux.toml` holds the four-to-one
 multiplexer's own rows on four extracted cores, its sequencer's testbench and its flow.
 
-Five planted faults show that the checks catch real slips. Each is a patch under `tests/faults/`
+Six planted faults show that the checks catch real slips. Each is a patch under `tests/faults/`
 that signoff applies to a copy of the project and its build, and each must turn a passing item
 into a failing one.
 
@@ -207,6 +207,7 @@ into a failing one.
 | narrow_tx_switch | MT drawn and netlisted with two fingers instead of ten | tx_on_voltage (sucre) |
 | short_dwell | the sequencer dwells two cycles instead of four | logic_bench (sucre) |
 | open_bootstrap_plate | the via2 strip from CB's met3 plate to pmut left out | lvs (sucre_core) |
+| chg_keeper_unturned | the chg shifter's power-up keeper placed and netlisted the same way round as the other four, so chg comes up high with vdd18 absent | powerup_bootstrap_off (sucre) |
 | mux_single_sel_sample | the multiplexer sequencer takes sel from one synchronised sample | mux_logic_bench (sucre_mux) |
 
 The layout fault sits in `signoff/sucre_core.toml`, because the models configuration runs no
