@@ -10,7 +10,8 @@ CELLS := sucre_ls sucre_keep sucre_tx sucre_rx sucre_sense
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check shifter-runs clean model-ron model-spike plots python-packages plot-packages mux-corners mux-plot
+.PHONY: all netlists layout rtl synth flow model logic test system check crossings step-check shifter-runs clean model-ron model-spike plots python-packages plot-packages mux-corners mux-plot \
+    rx-sweep model-linearity
 
 all: python-packages netlists layout rtl synth flow mux-flow model build/system_save.spice build/powerup_save.spice \
     build/mux_transmit_save.spice build/mux_select_save.spice build/mux_powerup_save.spice
@@ -102,6 +103,7 @@ $(MUX_FLOW_DRC) $(MUX_FLOW_RESULTS)/6_final.v $(MUX_FLOW_RESULTS)/6_final.gds &:
 # outside all.
 plots: plot-packages
 	$(PYTHON) tools/plots.py --runs build/signoff/sucre/spec --ron build/model/ron.csv --out doc
+	$(PYTHON) tools/plots.py --rx-sweep $(RX_SWEEP)/spec/rx_linearity --out doc
 
 # The committed picture of the routed sequencer, outside all.
 doc/sequencer_layout.png: $(FLOW_RESULTS)/6_final.gds tools/layout_png.py
@@ -174,6 +176,25 @@ model-ron: python-packages model
 
 model-spike: python-packages model build/netlist/sucre_rx.spice
 	$(PYTHON) model/model_records.py spike $(MODEL_RUN)
+
+# The receive harmonics of the model on the rx_linearity bench, beside eq. 9 of the reference paper
+# and the extracted core's tt run without mismatch (signoff sim signoff/sucre.toml rx_linearity
+# --corner tt --samples 0).
+LINEARITY_RUN ?= build/signoff/sucre.sim.rx_linearity/spec/rx_linearity/tt
+
+model-linearity: python-packages model
+	$(PYTHON) model/model_records.py linearity $(MODEL_RUN) --core $(LINEARITY_RUN)
+
+# Outside CI: receive THD against the differential amplitude, 10 mVpp to 1 Vpp, at the three
+# corners without mismatch, two runs at a time. make plots draws doc/rx_thd.png from it. The
+# bench's phase start fits the tt capacitances, so away from tt we settle twice as long to keep
+# the front end's decaying term out of the smallest harmonics.
+RX_SWEEP := build/rx_sweep
+RX_AMPLITUDES := 0.01,0.0316,0.1,0.316,1
+
+rx-sweep: all
+	signoff sim signoff/sucre.toml rx_linearity --corner tt,ss_cold,ff_hot --samples 0 \
+	    --at amp_vpp=$(RX_AMPLITUDES) --at settle=48u -j 2 --out $(RX_SWEEP)
 
 # Outside CI: the multiplexer's transient benches at tt and ss_cold, which CI leaves out for
 # its time, and the timeline plot of the change of core from the tt run.

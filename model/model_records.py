@@ -1,6 +1,6 @@
-"""Records of the behavioural model outside CI: the RX on-resistance over the receive range, and the
-spike against edge time and against the shunt's width, with the parameters that the model bench
-printed at tt."""
+"""Records of the behavioural model outside CI: the RX on-resistance over the receive range, the
+spike against edge time and against the shunt's width, and the receive harmonics, with the
+parameters that the model bench printed at tt."""
 
 import argparse
 import csv
@@ -28,8 +28,8 @@ SHUNT_WIDTHS_UM = [0.5, 1, 2, 5, 15, 45, 135, 270]
 
 TITLE = "# Model records"
 INTRODUCTION = """The behavioural model (`model/sucre.va`) is run here with the parameters that the model bench
-fitted to the extracted core at tt. `make model-ron` and `make model-spike` each rewrite their own
-section, from the run folder named in it. They need that run of the model bench first, so CI does
+fitted to the extracted core at tt. `make model-ron`, `make model-spike` and `make model-linearity`
+each rewrite their own section, from the run folder named in it. They need that run of the model bench first, so CI does
 not make them. A row over the specification's limit is kept and marked."""
 
 
@@ -101,8 +101,9 @@ def shunt_width():
 
 def run_model(deck, folder, corner, values, extra, outputs):
     folder.mkdir(parents=True, exist_ok=True)
-    preamble = corner + model_bench.parameter_lines(values) + [
-        ".param " + " ".join(f"{name}={value:.9g}" for name, value in extra.items())]
+    preamble = corner + model_bench.parameter_lines(values)
+    if extra:
+        preamble.append(".param " + " ".join(f"{name}={value:.9g}" for name, value in extra.items()))
     model_bench.run_deck(deck, folder, preamble, {"root": ROOT, "osdi": model_bench.OSDI}, outputs)
 
 
@@ -135,6 +136,35 @@ def spike_of(values, corner, edge, name):
                          for side in "pn")
 
 
+def linearity_of(values, corner):
+    """Figures of the model on the rx_linearity bench's echo, and the amplitude at its PMUT pins."""
+    folder = OUT / "records" / "linearity"
+    run_model("linearity_model", folder, corner, values, {}, ["rx_linearity.txt", "rx_linearity_record.txt"])
+    figures = measure.rx_linearity(folder)
+    record = measure.read_figures(folder / "rx_linearity_record.txt")
+    table = measure.read_table(folder / "rx_linearity.txt")
+    pin, _ = measure.harmonic_levels(table["time"], vector(table, "pmutp"), record["freq"], record["record_start"])
+    return figures, pin, record
+
+
+def paper_hd3_db(g0, h, capacitance, amplitude, frequency):
+    """HD3 of the series switch alone, A^2 C w h^2 / (4 g0^3) in dB under the fundamental, by eq. 9
+    of "A High-Voltage Differential SPDT T/R Switch for Ultrasound Systems" (Section III-B)."""
+    ratio = amplitude ** 2 * capacitance * 2 * np.pi * frequency * h ** 2 / (4 * g0 ** 3)
+    return float(-20 * np.log10(ratio))
+
+
+def core_linearity(folder):
+    """The extracted core's figures from a run of the rx_linearity bench at tt."""
+    folder = Path(folder)
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no such file; run the rx_linearity bench at tt first")
+    if not re.search(r"\btt\b", deck.read_text().split("\n", 1)[0]):
+        raise MeasureError(f"{folder} is not a run at tt")
+    return measure.rx_linearity(folder)
+
+
 # Markdown
 
 def table(header, rows):
@@ -156,7 +186,7 @@ def write_section(heading, lines):
             parts[index] = section
             break
     else:
-        parts[0] = parts[0].rstrip("\n") + "\n\n"
+        parts[-1] = parts[-1].rstrip("\n") + "\n\n"
         parts.append(section)
     RECORDS.write_text("".join(parts).rstrip("\n") + "\n")
 
@@ -228,15 +258,57 @@ def record_spike(folder):
     write_section("## Spike at an RX output", lines)
 
 
+def record_linearity(folder, core_folder):
+    values, printed = read_figures(folder)
+    model, pin, record = linearity_of(values, corner_lines(folder))
+    core = core_linearity(core_folder)
+
+    # The switch sees the pin's own amplitude about the 0.9 V bias, where g = g0 - h 0.9 V, and
+    # drives the front end's 2 pF and its own C_out.
+    bias = 0.9
+    load = values["c_out"] + 2e-12
+    paper = paper_hd3_db(values["g0"] - values["h"] * bias, values["h"], load, pin, record["freq"])
+    print(f"hd3_db: model {model['hd3_db']:.1f}, eq. 9 {paper:.1f}, extracted core {core['hd3_db']:.1f}")
+
+    def level(figures, name):
+        # a level within 10 dB of its run's floor is only known to lie beyond the floor less 10 dB
+        value, floor = figures[name], figures["floor_thd_db"]
+        return f"{value:.1f}" if value <= floor - 10 else f"> {floor - 10:.0f} (floor)"
+
+    rows = [[label, level(model, name), f"{paper:.1f}" if name == "hd3_db" else "", level(core, name)]
+            for label, name in (("HD3, differential", "hd3_db"), ("HD2, differential", "hd2_db"),
+                                ("THD, differential", "thd_measured_db"), ("HD2, worse side", "hd2_side_db"))]
+    rows.append(["Floor (THD of the linear replica)", f"{model['floor_thd_db']:.1f}", "", f"{core['floor_thd_db']:.1f}"])
+    lines = [source_line(folder, printed, ["g0_ms", "h_ms_per_v", "c_out_ff"]),
+             f"The extracted core's figures are those of the rx_linearity run in "
+             f"`{Path(core_folder).resolve().relative_to(ROOT)}`. The echo is {record['amp_vpp'] * 1e3:g} mVpp "
+             f"differential at {record['freq'] / 1e6:g} MHz through each PMUT's 20 pF, which leaves "
+             f"{core['signal_mv'] * 2:.1f} mVpp at the core's RX pins and {model['signal_mv'] * 2:.1f} mVpp at the "
+             "model's, since the model carries no capacitance on its PMUT pins. Its replica follows the "
+             "model's own C_out and conductance. "
+             'Eq. 9 of "A High-Voltage Differential SPDT T/R Switch for Ultrasound Systems" (Section III-B) '
+             f"takes the model's amplitude at each PMUT pin ({pin * 1e3:.2f} mV), "
+             f"g = g0 - h 0.9 V at the front end's bias and C_out + 2 pF = {load * 1e12:.2f} pF. "
+             "Levels are in dB under the fundamental.", ""]
+    header = ["Figure (dB under)", "Behavioural model", "Eq. 9", "Extracted core"]
+    write_section("## Receive linearity", lines + table(header, rows))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write a record of the behavioural model.")
-    parser.add_argument("record", choices=["ron", "spike"])
+    parser.add_argument("record", choices=["ron", "spike", "linearity"])
     parser.add_argument("run", help="the model bench's run folder at tt")
+    parser.add_argument("--core", help="for linearity, the extracted core's rx_linearity run folder at tt")
     arguments = parser.parse_args(argv)
     try:
         if not model_bench.OSDI.is_file():
             raise MeasureError(f"{model_bench.OSDI} is missing; run make model")
-        (record_ron if arguments.record == "ron" else record_spike)(arguments.run)
+        if arguments.record == "linearity":
+            if not arguments.core:
+                raise MeasureError("the linearity record needs --core")
+            record_linearity(arguments.run, arguments.core)
+        else:
+            (record_ron if arguments.record == "ron" else record_spike)(arguments.run)
     except (MeasureError, OSError) as error:
         print(f"model records: {error}", file=sys.stderr)
         return 1

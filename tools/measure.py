@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 MOSFET = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+", re.I)
 KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+", re.I)
@@ -582,6 +583,113 @@ def idle(folder, vdd18):
                                   for side in "pn") * 1e6}
 
 
+# receive linearity
+
+HARMONICS = range(2, 6)
+POINTS_PER_PERIOD = 256
+# a level so far under the fundamental that it stands for none at all
+NO_LEVEL_DB = 300.0
+
+
+def read_figures(path):
+    """{name: number} of a file of "name = number" lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    figures = {}
+    for line in path.read_text().split("\n"):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise MeasureError(f"{path}: {line.strip()!r} is not 'name = number'")
+        try:
+            figures[match[1].lower()] = float(match[2])
+        except ValueError:
+            raise MeasureError(f"{path}: {line.strip()!r} is not a number") from None
+    return figures
+
+
+def whole_periods(time, frequency, start):
+    """(first, last) moment of the largest whole number of periods between start and the end of
+    the run, counted back from the end."""
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise MeasureError(f"frequency {frequency:g} Hz")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"the record start {start:g} s is not inside the run")
+    # a record of exactly N periods must not lose one to rounding
+    periods = int(np.floor((time[-1] - start) * frequency * (1 + 1e-9)))
+    if periods < 2:
+        raise MeasureError(f"{(time[-1] - start) * frequency:.3g} periods after {start:g} s; two or more are needed")
+    return time[-1] - periods / frequency, time[-1], periods
+
+
+def harmonic_levels(time, values, frequency, start):
+    """(fundamental amplitude, {k: dB under the fundamental}) of the 2nd to 5th harmonics, from an
+    FFT over exactly a whole number of periods. The saved points are resampled on a uniform grid
+    through a cubic spline."""
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a saved value is not a number")
+    first, last, periods = whole_periods(time, frequency, start)
+    inside = (time >= first) & (time <= last)
+    steps = np.diff(time[inside])
+    if steps.size == 0 or np.max(steps) > 1 / (20 * max(HARMONICS) * frequency):
+        raise MeasureError("the saved points are too sparse for the fifth harmonic")
+    grid = first + np.arange(periods * POINTS_PER_PERIOD) / (POINTS_PER_PERIOD * frequency)
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    resampled = CubicSpline(time[keep], values[keep])(grid)
+    spectrum = np.abs(np.fft.rfft(resampled)) / (periods * POINTS_PER_PERIOD / 2)
+    fundamental = spectrum[periods]
+    if not fundamental > 0:
+        raise MeasureError("no fundamental")
+    levels = {}
+    for order in HARMONICS:
+        harmonic = spectrum[order * periods]
+        levels[order] = NO_LEVEL_DB if harmonic == 0 else min(NO_LEVEL_DB, 20 * np.log10(fundamental / harmonic))
+    return float(fundamental), levels
+
+
+def distortion_db(levels):
+    """Total harmonic distortion from the levels under the fundamental, in dB under it."""
+    return float(-10 * np.log10(sum(10 ** (-level / 10) for level in levels.values())))
+
+
+def rx_linearity(folder, margin_db=10.0, gain_tolerance_db=1.0):
+    """Harmonics of the differential RX output and of each side, and the THD of the linear replica
+    run beside the core as the floor. A THD that is not margin_db over the floor is reported as
+    the floor less margin_db, and flagged."""
+    folder = Path(folder)
+    record = read_figures(folder / "rx_linearity_record.txt")
+    if missing := {"freq", "record_start"} - set(record):
+        raise MeasureError(f"the record file lacks {', '.join(sorted(missing))}")
+    frequency, start = record["freq"], record["record_start"]
+    data = read_table(folder / "rx_linearity.txt")
+    time = data["time"]
+
+    core, core_levels = harmonic_levels(time, vector(data, "rxp") - vector(data, "rxn"), frequency, start)
+    replica, floor_levels = harmonic_levels(time, vector(data, "lin_rxp") - vector(data, "lin_rxn"), frequency, start)
+    # the core must pass the echo as the replica does, or the switch is not on
+    gain_db = 20 * np.log10(core / replica)
+    if abs(gain_db) > gain_tolerance_db:
+        raise MeasureError(f"the core passes the echo {gain_db:+.3g} dB against the replica; the switch is not in receive")
+    sides = {side: harmonic_levels(time, vector(data, f"rx{side}"), frequency, start)[1] for side in "pn"}
+
+    measured, floor = distortion_db(core_levels), distortion_db(floor_levels)
+    limited = measured > floor - margin_db
+    return {
+        "thd_db": min(measured, floor - margin_db),
+        "floor_limited": int(limited),
+        "thd_measured_db": measured,
+        "hd2_db": core_levels[2],
+        "hd3_db": core_levels[3],
+        "hd2_p_db": sides["p"][2],
+        "hd2_n_db": sides["n"][2],
+        "hd2_side_db": min(sides["p"][2], sides["n"][2]),
+        "floor_thd_db": floor,
+        "signal_mv": core * 1e3,
+    }
+
+
 # Count 1: shunt, series switch and well switch on, bootstrap discharged
 def count1_nodes(core="xdut"):
     """(high, low): the nodes of one core that count 1 puts at vdd5 and at ground, by name."""
@@ -802,7 +910,7 @@ def saves(texts, bench="system", flat=()):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of one SUCRE bench run.")
     parser.add_argument("bench", choices=["tx_edge", "spike", "system", "idle", "powerup", "shifter_edges", "keeper_state",
-                                          "mux_transmit", "mux_select", "mux_powerup", "saves"])
+                                          "mux_transmit", "mux_select", "mux_powerup", "rx_linearity", "saves"])
     parser.add_argument("paths", nargs="+", help="the run folder, or for saves the deck and its netlist files")
     parser.add_argument("--vdd5", type=float)
     parser.add_argument("--vdd18", type=float, default=1.8)
@@ -813,10 +921,14 @@ def main(argv=None):
         if arguments.bench == "saves":
             sys.stdout.write(saves((Path(name).read_text() for name in arguments.paths), arguments.probes, arguments.flat))
             return 0
-        if arguments.vdd5 is None or len(arguments.paths) != 1:
-            raise MeasureError("a bench takes one run folder and --vdd5")
+        if len(arguments.paths) != 1:
+            raise MeasureError("a bench takes one run folder")
         folder = arguments.paths[0]
-        if arguments.bench in ("system", "powerup", "shifter_edges", "mux_transmit", "mux_select"):
+        if arguments.bench != "rx_linearity" and arguments.vdd5 is None:
+            raise MeasureError(f"{arguments.bench} needs --vdd5")
+        if arguments.bench == "rx_linearity":
+            figures = rx_linearity(folder)
+        elif arguments.bench in ("system", "powerup", "shifter_edges", "mux_transmit", "mux_select"):
             figures = globals()[arguments.bench](folder, arguments.vdd5, arguments.vdd18)
         elif arguments.bench == "mux_powerup":
             figures = powerup(folder, arguments.vdd5, arguments.vdd18, MUX_CORES)

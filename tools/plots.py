@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, read_raw, read_table, vector  # noqa: E402
+from measure import MeasureError, read_figures, read_raw, read_table, rx_linearity, vector  # noqa: E402
 
 SIZE = (6.4, 3.6)
 DPI = 100
@@ -132,6 +132,46 @@ def mux_select(folder, out):
     _save(figure, out / "mux_select.png")
 
 
+SWEEP_CORNERS = ["tt", "ss_cold", "ff_hot"]
+
+
+def rx_sweep_points(folder):
+    """{corner: rows of (differential amplitude in Vpp, figures)} from the run folders of the
+    amplitude sweep, each measured afresh."""
+    points = {}
+    for run in sorted(Path(folder).iterdir()):
+        corner = next((name for name in SWEEP_CORNERS if run.name.startswith(name + "_")), None)
+        if corner is None or not run.is_dir():
+            continue
+        amplitude = read_figures(run / "rx_linearity_record.txt").get("amp_vpp")
+        if amplitude is None:
+            raise MeasureError(f"{run}: the record names no amplitude")
+        points.setdefault(corner, []).append((amplitude, rx_linearity(run)))
+    if not points:
+        raise MeasureError(f"{folder} holds no sweep runs; run make rx-sweep first")
+    return {corner: sorted(rows, key=lambda row: row[0]) for corner, rows in points.items()}
+
+
+def rx_thd(folder, out):
+    points = rx_sweep_points(folder)
+    corners = [corner for corner in SWEEP_CORNERS if corner in points]
+    figure, axes = plt.subplots(1, len(corners), figsize=(9.6, 3.8), sharey=True, squeeze=False)
+    for axis, corner in zip(axes[0], corners):
+        amplitude = np.array([row[0] for row in points[corner]]) * 1e3
+        for name, label, style in (("thd_measured_db", "THD", "o-"), ("hd2_db", "HD2", "s--"),
+                                   ("hd3_db", "HD3", "^--"), ("hd2_side_db", "HD2 of one side", "x:"),
+                                   ("floor_thd_db", "floor (linear replica)", "k:")):
+            axis.semilogx(amplitude, [row[1][name] for row in points[corner]], style, markersize=4, label=label)
+        axis.set_title(corner)
+        axis.set_xlabel("differential amplitude (mVpp)")
+        axis.grid(alpha=0.3, which="both")
+    axes[0][0].set_ylabel("dB under the fundamental")
+    axes[0][0].invert_yaxis()
+    axes[0][0].legend(fontsize="small")
+    figure.suptitle("Differential RX output, 1 MHz echo through 20 pF, no mismatch")
+    _save(figure, out / "rx_thd.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from sign-off run folders.")
     parser.add_argument("--runs", default="build/signoff/sucre/spec", help="the spec folder of a sign-off run")
@@ -139,11 +179,15 @@ def main(argv=None):
     parser.add_argument("--ron", default="build/model/ron.csv", help="the table of make model-ron")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--mux", help="a mux_select run folder; only the multiplexer's timeline is drawn")
+    parser.add_argument("--rx-sweep", help="the rx_linearity folder of make rx-sweep; only the THD plot is drawn")
     arguments = parser.parse_args(argv)
     runs, out = Path(arguments.runs), Path(arguments.out)
     try:
         if arguments.mux:
             mux_select(Path(arguments.mux), out)
+            return 0
+        if arguments.rx_sweep:
+            rx_thd(Path(arguments.rx_sweep), out)
             return 0
         tx_edge(runs / "tx_edge" / arguments.corner, out)
         spike(runs / "spike" / arguments.corner, out)

@@ -147,6 +147,30 @@ The model's RX pins follow the transistors' through all four edges, to within 0.
 offset included (115 uV, from the front end's bias through R_shunt). What the model leaves out is
 the 0.4 uV blip that each edge's corners put on the other side's RX pin.
 
+## Receive distortion
+
+In receive, the model's only nonlinearity is the RX switch's law g = g0 - h v, so it shows how
+much distortion the switch resistance alone makes. `make model-linearity` runs the model on the
+rx_linearity bench's echo (100 mVpp differential at 1 MHz through each PMUT's 20 pF, from
+`benches/rx_echo.spice`) and sets its HD3 beside eq. 9 of "A High-Voltage Differential SPDT T/R
+Switch for Ultrasound Systems" (Section III-B) and beside the extracted core on the same bench.
+The runs behind the figures below are `signoff sim signoff/sucre.toml model --corner tt` for the
+parameters and `signoff sim signoff/sucre.toml rx_linearity --corner tt --samples 0` for the core.
+
+The model's HD3 is 177.8 dB under the fundamental, and eq. 9 gives 178.8 dB for the same
+amplitude (22.5 mV at each PMUT pin), with g taken at the front end's 0.9 V bias and C_out + 2 pF
+as the load. The extracted core gives 156.3 dB, about 22 dB more distortion, and one side's HD2
+tells the same story (106.8 dB under for the core, 124.1 dB for the model). The core's distortion
+is therefore set by the voltage dependence of the junction and gate capacitances on the pin and
+RX nodes, which form a divider with the PMUT's 20 pF, and not by the switch resistance. The model
+holds linear capacitances only, so it understates the receive distortion by about 20 dB and
+should not be used for it. The table is in `doc/model_records.md`.
+
+Note that the model carries no capacitance on its PMUT pins (the core has about 2.3 pF there,
+mostly CB to the grounded G), so the same echo leaves 89.9 mVpp at the model's RX pins against
+81.4 mVpp at the core's. At the core's amplitude eq. 9 would give 1.7 dB less distortion, which
+does not change the comparison.
+
 ## The model under a planted fault
 
 The planted fault tests/faults/narrow_series_switch.patch draws MR at a tenth of its width, in the
@@ -168,8 +192,12 @@ In sign-off the same fault is caught by the row rx_on_resistance, which it fails
 ## Records
 
 `make model-ron` and `make model-spike` run the model over the whole receive range and against
-the edge time and the shunt's width, with the parameters of the tt run
+the edge time and the shunt's width, and `make model-linearity` runs it on the receive linearity
+bench's echo, with the parameters of the tt run
 (`MODEL_RUN=build/signoff/sucre.sim.model/spec/model/tt` by default, and they fail if it is
-missing). Each writes a CSV under `build/model/` and its section of `doc/model_records.md`. Note
+missing). `make model-linearity` also reads the extracted core's rx_linearity run at tt without
+mismatch (`LINEARITY_RUN=build/signoff/sucre.sim.rx_linearity/spec/rx_linearity/tt` by default,
+from `signoff sim signoff/sucre.toml rx_linearity --corner tt --samples 0`). Each record writes
+its section of `doc/model_records.md`, and the first two a CSV under `build/model/`. Note
 that `signoff sim` empties `build/signoff/sucre.sim.model/` on every run, so the tt run must be
 the last one before the records.

@@ -1,13 +1,14 @@
 # Model records
 
 The behavioural model (`model/sucre.va`) is run here with the parameters that the model bench
-fitted to the extracted core at tt. `make model-ron` and `make model-spike` each rewrite their own
-section, from the run folder named in it. They need that run of the model bench first, so CI does
+fitted to the extracted core at tt. `make model-ron`, `make model-spike` and `make model-linearity`
+each rewrite their own section, from the run folder named in it. They need that run of the model bench first, so CI does
 not make them. A row over the specification's limit is kept and marked.
 
 The tables below were made from the model bench's tt run in the clean-clone `.ci/run` of commit
 b8f62f7, by `make model-ron model-spike MODEL_RUN=build/signoff/sucre/spec/model/tt`, and made
 again the same way from the run of 7a388de, which gave the same tables.
+The receive linearity section comes from later runs at tt on the extracted core, named in it.
 
 ## RX on-resistance over the receive range
 
@@ -65,3 +66,16 @@ Against the width of MS, with 20 ns edges. R_shunt is scaled inversely with the 
 | 45 | 38.24 | 0.02773 | yes |
 | 135 | 12.75 | 0.009246 | yes |
 | 270 | 6.374 | 0.004623 | yes |
+
+## Receive linearity
+
+From the model bench's tt run in `build/signoff/sucre.sim.model/spec/model/tt` (g0_ms = 58.6908, h_ms_per_v = 9.21291, c_out_ff = 183.3).
+The extracted core's figures are those of the rx_linearity run in `build/signoff/sucre.sim.rx_linearity/spec/rx_linearity/tt`. The echo is 100 mVpp differential at 1 MHz through each PMUT's 20 pF, which leaves 81.4 mVpp at the core's RX pins and 89.9 mVpp at the model's, since the model carries no capacitance on its PMUT pins. Its replica follows the model's own C_out and conductance. Eq. 9 of "A High-Voltage Differential SPDT T/R Switch for Ultrasound Systems" (Section III-B) takes the model's amplitude at each PMUT pin (22.48 mV), g = g0 - h 0.9 V at the front end's bias and C_out + 2 pF = 2.18 pF. Levels are in dB under the fundamental.
+
+| Figure (dB under) | Behavioural model | Eq. 9 | Extracted core |
+|---|---|---|---|
+| HD3, differential | 177.8 | 178.8 | 156.3 |
+| HD2, differential | > 209 (floor) |  | > 201 (floor) |
+| THD, differential | 177.8 |  | 156.3 |
+| HD2, worse side | 124.1 |  | 106.8 |
+| Floor (THD of the linear replica) | 218.9 |  | 211.1 |
