@@ -77,6 +77,8 @@ commit 7a388de, which ended with SIGNOFF PASS for both configurations.
 | Highest G with vdd18 absent (own row) | 0.5 V | 0.088 V at tt |
 | Count 1 reached in both supply orders and held with vdd18 switched off (own row) | 0 faults | 0 |
 | Oxide voltage over both power-up orders (own row) | 5.6 V | 5.500 V at ff_hot |
+| Receive THD, 100 mVpp differential at 1 MHz through 20 pF (own row, tt) | at least 100 dB under | 156.05 dB under (`doc/rx.md`) |
+| Receive echo loss, common-mode rejection and vdd5 rejection at 1 MHz (own rows) | 1.5 dB, at least 80 dB, at least 80 dB | 1.03 dB, 87.4 dB, 128.3 dB, all at ss_cold (`doc/rx.md`) |
 | Multiplexer, four extracted cores: TX on-voltage, oxide, parked PMUT pin, RX on-resistance, crosstalk (own rows) | 0.3 V, 5.6 V, 50 mV, 100 Ω, at least 40 dB | 0.090 V, 5.583 V, 21.6 mV at ff_hot, 39.2 Ω at ff_hot, 74.2 dB at ss_cold (`doc/mux.md`) |
 
 Power-up from 0 V in either supply order, and vdd18 switched off again after a reset, is judged
@@ -181,8 +183,11 @@ shifter and its keeper on the schematic (`blocks/sucre_ls.toml`): power-up over 
 the model over the whole receive range and against the edge time and the shunt's width (see
 `doc/model_records.md`). `make mux-corners` runs the multiplexer's two transient benches at tt
 and ss_cold, which CI leaves out for its time (CI runs them at ff_hot, the oxide corner), and
-`make mux-plot` draws the change of PMUT from that tt run (see `doc/mux.md`). CI draws no plots,
-so it never installs matplotlib.
+`make mux-plot` draws the change of PMUT from that tt run (see `doc/mux.md`). `make rx-sweep`
+runs the receive linearity bench from 10 mVpp to 1 Vpp at the three corners, for the THD curve
+that `make plots` draws, and `make model-linearity` runs the behavioural model on the same bench
+beside eq. 9 of the reference paper (see `doc/rx.md`). CI draws no plots, so it never installs
+matplotlib.
 
 ## Sign-off
 
@@ -191,10 +196,11 @@ figures to the locked limits of the specification in `signoff/sucre.limits.toml`
 `SIGNOFF PASS`, its last line, means signed off. `signoff/pending` lists every row, cell and
 planted fault that is not met or not built yet, with its reason, and CI prints it.
 
-There are three configurations. `signoff/sucre.toml` holds every row of the specification and
-simulates the extracted core in every bench. `signoff/sucre_core.toml` holds the drawn core's
-DRC (the kit's KLayout deck and Magic's full rules), its LVS against the cell netlists, and the
-RX on-resistance on the core alone. `signoff/sucre_mux.toml` holds the four-to-one
+There are three configurations, and `make check` runs the core's first and then the other two
+side by side. `signoff/sucre.toml` holds every row of the specification and
+the receive path's own rows, and simulates the extracted core in every bench. `signoff/sucre_core.toml` holds the drawn core's
+DRC (the kit's KLayout deck and Magic's full rules), its LVS against the cell netlists, the
+check of its LEF abstract against the layout, and the RX on-resistance on the core alone. `signoff/sucre_mux.toml` holds the four-to-one
 multiplexer's own rows on four extracted cores, its sequencer's testbench and its flow.
 
 Six planted faults show that the checks catch real slips. Each is a patch under `tests/faults/`
@@ -219,7 +225,7 @@ extracted core. The first one also moves the model's fitted g0 to a tenth (see `
 | Folder | Contents |
 |---|---|
 | cells/ | xschem schematics and symbols of the leaf blocks, the core netlist and the multiplexer's top |
-| layout/ | Magic scripts of the leaf cells and of the core |
+| layout/ | Magic scripts of the leaf cells and of the core, their shared drawing procs and the LEF writer |
 | rtl/ | the sequencers of the single channel and of the multiplexer, each with its self-checking testbench |
 | model/ | the Verilog-A behavioural model, its fitting bench (`model_bench.py`) and the script of its records outside CI (`model_records.py`) |
 | benches/ | ngspice decks of the sign-off benches, under benches/model/ the decks of the model bench and under benches/ls/ the level shifter's own decks |
@@ -228,5 +234,5 @@ extracted core. The first one also moves the model's fitted g0 to a tenth (see `
 | tests/ | known-answer tests of the measurements, the planted faults (tests/faults/) |
 | crossings/ | the configuration of the crossings run, outside CI |
 | blocks/ | the configuration of the level shifter's own runs, outside CI |
-| doc/ | the datasheet and its curves, the model's notes and records, the level shifter and its keeper, design review findings, design failures, the crossings table |
+| doc/ | the datasheet and its curves, the model's notes and records, the level shifter and its keeper, design review findings, design failures, the crossings table, the receive path (`rx.md`) and the multiplexer (`mux.md`) |
 | signoff/ | sign-off configurations, locked limits and the pending list |

@@ -242,6 +242,30 @@ sits on the interlock's mbn_off at a reset in transmit (MCN2), 17 mV under its r
 passes both edges of its model's range at ff_hot, by 12 mV in VBS and by 42 mV in VGS, and it
 stays on the pending list.
 
+## Receive path
+
+In receive the echo reaches the front end through the divider of the PMUT's 20 pF and the
+capacitance on the pin and RX nodes (about 4.6 pF at tt), and MR's 20 Ω barely shows at 1 MHz.
+The divider sets the echo loss and, through its junction and gate capacitances, the distortion,
+and the difference between the two sides' dividers sets the common-mode rejection. The benches
+drive each PMUT pin from a source behind 20 pF into the front-end model, on the extracted core
+held in receive. These rows are the project's own. `doc/rx.md` describes the benches and what
+sets each figure.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| rx_thd | rx_linearity.thd_db, 100 mVpp differential at 1 MHz | at least 100 dB under | 156.05 dB | | |
+| rx_echo_loss | rx_ac.echo_loss_db, 1 MHz | at most 1.5 dB | 0.94 dB | 1.03 dB | 0.85 dB |
+| rx_cmrr | rx_ac.cmrr_db, 1 MHz | at least 80 dB | 88.4 dB | 87.4 dB | 89.3 dB |
+| rx_vdd5_rejection | rx_ac.vdd5_rejection_db, 1 MHz | at least 80 dB | see `doc/rx.md` | 128.3 dB | |
+
+Each figure is the worst of the nominal run and 3 mismatch samples, from
+`signoff sim signoff/sucre.toml rx_linearity --corner tt` (at 2539c0f) and
+`signoff sim signoff/sucre.toml rx_ac --corner tt,ss_cold,ff_hot` (at 4ad11d2). Printed beside
+them: HD2 of one side 106.8 dB under at tt, vdd5 to one RX pin 42 dB, and the rejection at 5 MHz
+within 0.9 dB of that at 1 MHz. The THD falls by 20 dB a decade of amplitude, to 116 dB under
+at 1 Vpp differential (`make rx-sweep`, curve under Curves).
+
 ## Noise
 
 ngspice has no periodic noise analysis, and the kit's fully-on nfet_g5v0d10v5 gives negative
@@ -335,6 +359,12 @@ through the ring-down hold.
 
 The RX on-resistance over the receive range, from the model and from the extracted core's own
 sweep in the model bench.
+
+![Receive THD](rx_thd.png)
+
+THD, HD2 and HD3 of the differential RX output and HD2 of one side against the differential echo
+amplitude at 1 MHz, without mismatch, with the linear replica's floor (`make rx-sweep` at
+2539c0f, then `make plots`).
 
 ## Layout
 

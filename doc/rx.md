@@ -1,14 +1,99 @@
-# Receive rejection and echo loss
+# Receive path
 
-In receive the echo reaches the front end through a capacitive divider. The PMUT's own 20 pF
-drives everything on the PMUT pin and the RX pin, which the series switch MR joins with about 20
-Ω. At tt that load is about 4.6 pF: the front end's 2 pF, CB's 1.9 pF to the grounded G, and the
-junctions, gates and wiring of the extracted core. The same divider sets the common-mode
-rejection, because a common-mode echo becomes differential only where the two sides' dividers
-differ. The rx_ac bench (`benches/rx_ac.sp`) measures both on the extracted core with AC analysis,
-together with the coupling of the two supplies onto the RX pins.
+In receive, the series switch MR joins each PMUT pin to its front-end input with about 20 Ω, and
+the shunt MS is off. The echo reaches the front end through a capacitive divider: the PMUT's own
+20 pF drives everything on the pin and the RX node, about 4.6 pF at tt (the front end's 2 pF,
+CB's 1.9 pF to the grounded G, and the junctions, gates and wiring of the extracted core). At
+1 MHz MR's 20 Ω is a few thousandths of the divider's impedance, so the switch itself barely
+shows. What a front-end designer sees is set by the divider instead: its ratio sets the echo
+loss, the voltage dependence of its junction and gate capacitances sets the distortion, and the
+difference between the two sides' dividers sets the common-mode rejection. vdd5, the pulser's
+rail, reaches the RX nodes through MR's gate, which sits at vdd5 in receive.
 
-## Bench
+Two benches measure these on the extracted core in receive, held there by kit buffers as in
+rx_ron: rx_linearity (`benches/rx_linearity.sp`, a transient) and rx_ac (`benches/rx_ac.sp`, AC
+analysis). Both drive each PMUT pin from a source behind 20 pF, the electrode as a receiver, into
+the front-end model (2 pF, 100 kΩ to 0.9 V).
+
+## Figures
+
+The rows are the project's own, in `signoff/sucre.toml`. Levels under the fundamental and
+rejections are printed as positive decibels, so a slip of sign cannot pass a row.
+
+| Row | Figure | Limit | Worst | Run |
+|---|---|---|---|---|
+| rx_thd | rx_linearity.thd_db | at least 100 dB under, tt, 3 samples | 156.05 dB | `signoff sim signoff/sucre.toml rx_linearity --corner tt` at 2539c0f |
+| rx_echo_loss | rx_ac.echo_loss_db | at most 1.5 dB, 3 corners, 3 samples | 1.03 dB at ss_cold | `signoff sim signoff/sucre.toml rx_ac --corner tt,ss_cold,ff_hot` at 4ad11d2 |
+| rx_cmrr | rx_ac.cmrr_db | at least 80 dB, 3 corners, 3 samples | 87.4 dB at ss_cold | the same run |
+| rx_vdd5_rejection | rx_ac.vdd5_rejection_db | at least 80 dB, 3 corners, 3 samples | 128.3 dB at ss_cold | the same run |
+
+Printed beside them: one side's HD2 (rx_linearity.hd2_side_db, 106.8 dB under at tt), the
+rejection at 5 MHz (within 0.9 dB of that at 1 MHz), vdd5 to one RX pin (41.8 to 42.3 dB) and
+vdd18 to the differential output (at least 132.5 dB). For comparison, the reference paper ("A
+High-Voltage Differential SPDT T/R Switch for Ultrasound Systems") gives a THD of -88.6 dBc at
+100 mVpp and 1 MHz for its switch (Section III-B, Fig. 12) and a CMRR of 57 dB (Section III-E,
+Fig. 13).
+
+## Linearity bench
+
+Each side's source is a 1 MHz sine, 50 mVpp on each side in opposite phase (100 mVpp
+differential, the deck parameter amp_vpp). The front end's 100 kΩ against about 24.5 pF is a
+66 kHz high-pass with a 2.4 us time constant, so a sine switched on at zero leaves a decaying
+term about 24 dB under the signal, which leaks into every harmonic bin. We start each sine at
+the phase that the high-pass leads by in steady state (3.7°, from the tt capacitances), so the
+term starts near zero, and then let 24 us (ten time constants) pass before a record of four
+periods. Without the phase start and with half the settling the floor was 96 dB under the
+fundamental.
+
+The same deck carries a linear replica of both sides on nodes of its own (19.7 Ω, 2.33 pF on
+the pin and 0.19 pF on the RX node, with the same sources and front ends) in the same transient,
+so it shares the solver's steps, tolerances (reltol 1e-6, vntol 1 nV, a 2 ns step limit) and the
+15 written digits. Its THD is the bench's floor. With ngspice's default 8 written digits the
+levels alone made a floor near 180 dB.
+
+`tools/measure.py rx_linearity` takes the last whole number of periods, resamples them with a
+cubic spline onto 256 points a period, and reads the harmonics from one FFT. It prints THD (to
+the fifth harmonic), HD2 and HD3 of rxp - rxn, HD2 of each side, the floor and the signal. If the
+THD does not lie 10 dB or more under the floor, thd_db is given as the floor less 10 dB and
+floor_limited as 1, so a poor floor drags the row's own figure down. A run whose core
+fundamental differs from the replica's by more than 1 dB is refused, since the switch is then
+not in receive. `tests/test_rx_linearity.py` holds its known-answer tests.
+
+## Linearity results
+
+At tt with 3 mismatch samples the THD of the differential output is 156.05 to 156.27 dB under
+the fundamental, almost all of it HD3 (156.26 dB). One side's HD2 is 106.8 dB under, and on the
+differential output it cancels to 169 to 192 dB, as far as the two sides' mismatch allows. The
+floor lies at 211 dB, so floor_limited is 0. A run takes about 47 s. Each side swings
+40.7 mVpp at the PMUT pin and at the RX pin, and the drop across the switch is 6.8 uV peak.
+
+![THD against amplitude](rx_thd.png)
+
+`make rx-sweep` runs the bench at 10 mVpp to 1 Vpp differential at tt, ss_cold and ff_hot
+without mismatch, with 48 us of settling (the phase start fits the tt capacitances only), and
+`make plots` draws the curve above from it. The run behind the picture is that of 2539c0f (12
+minutes, two runs at a time).
+
+| Amplitude (differential) | THD at tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 mVpp | 187.8 dB | 192.9 dB | 160.7 dB |
+| 31.6 mVpp | 179.1 dB | 176.5 dB | 174.9 dB |
+| 100 mVpp | 156.3 dB | 156.2 dB | 156.9 dB |
+| 316 mVpp | 136.3 dB | 136.2 dB | 136.4 dB |
+| 1 Vpp | 116.4 dB | 116.4 dB | 116.3 dB |
+
+HD3 grows at 40 dB a decade and one side's HD2 at 20 dB a decade, as a weakly nonlinear
+divider should, and the floor stays 233 to 280 dB under. At 1 Vpp one side's HD2 is 86.9 dB
+under. The ff_hot point at 10 mVpp does not follow the others: its HD3 stays at about 33 pV
+whatever the settling time, and the replica does not show it. We have not found its cause, and
+it lies 60 dB beyond the row.
+
+The distortion is set by the divider's capacitances, not by the switch. The behavioural model,
+whose only nonlinearity is MR's conductance law g = g0 - h v, gives an HD3 of 177.8 dB under on
+the same echo, and eq. 9 of the reference paper (Section III-B) with the fitted g0 and h gives
+178.8 dB, both about 22 dB under the extracted core (`make model-linearity`, see
+
+## Small-signal bench
 
 The core is held in receive by kit buffers as in rx_ron, with the pulser pins on 50 Ω to ground.
 Each PMUT pin is driven by a source behind 20 pF and each RX pin is loaded by the front-end model
@@ -36,7 +121,7 @@ the AC results, with no .meas.
 The supply figures are gains, not referred to the echo. Referred to the echo they would be 1.8 dB
 lower, the differential gain being -1.8 dB at tt.
 
-## Results
+## Small-signal results
 
 | Run | Command | Echo loss (dB) | CMRR (dB) | vdd5 (dB) | vdd5 to one side (dB) | vdd18 (dB) |
 |---|---|---|---|---|---|---|
