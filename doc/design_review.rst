@@ -121,7 +121,16 @@ there is one.
        configuration added (its transient benches at ff_hot only), the clean-clone ``.ci/run`` of
        dad0d40 took 29.7 minutes (8 cores, empty HOME, with one other simulation job running):
        the single channel's spec check 824 s and faults 77 s, the multiplexer's spec check 489 s
-       and its fault 170 s, SIGNOFF PASS for all three configurations.
+       and its fault 170 s, SIGNOFF PASS for all three configurations. With the receive benches
+       (rx_linearity at tt, 3 runs of about 50 s, and rx_ac at three corners, 9 runs of a few
+       seconds), the keeper's planted fault (12 more power-up runs) and the two simulation
+       configurations run side by side, the clean-clone ``.ci/run`` of ed3d138 took 36.2 minutes
+       (8 cores, empty HOME, nothing else running): the single channel's spec check 1412 s and
+       its faults 522 s, the multiplexer's spec check 1139 s and its fault 233 s beside it,
+       SIGNOFF PASS for all three configurations. That is over the 30 minutes aimed at. The THD
+       against amplitude and corner and the model's linearity record are make targets outside
+       CI (``make rx-sweep``, ``make model-linearity``), and the multiplexer's transient corners
+       already were.
    * - R2-1
      - At count 5 with tx_ready high, tx_req falls just before a clock edge and the pulser,
        never told to stop, starts a 500 ns pulse 10 ns later. The synchronised pin bits still

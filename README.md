@@ -77,8 +77,8 @@ commit 7a388de, which ended with SIGNOFF PASS for both configurations.
 | Highest G with vdd18 absent (own row) | 0.5 V | 0.088 V at tt |
 | Count 1 reached in both supply orders and held with vdd18 switched off (own row) | 0 faults | 0 |
 | Oxide voltage over both power-up orders (own row) | 5.6 V | 5.500 V at ff_hot |
-| Receive THD, 100 mVpp differential at 1 MHz through 20 pF (own row, tt) | at least 100 dB under | 156.05 dB under (`doc/rx.md`) |
-| Receive echo loss, common-mode rejection and vdd5 rejection at 1 MHz (own rows) | 1.5 dB, at least 80 dB, at least 80 dB | 1.03 dB, 87.4 dB, 128.3 dB, all at ss_cold (`doc/rx.md`) |
+| Receive THD, 100 mVpp differential at 1 MHz through 20 pF (own row, tt) | at least 100 dB under | 156.05 dB under (CI run of ed3d138, `doc/rx.md`) |
+| Receive echo loss, common-mode rejection and vdd5 rejection at 1 MHz (own rows) | 1.5 dB, at least 80 dB, at least 80 dB | 1.03 dB, 87.4 dB, 128.3 dB, all at ss_cold (CI run of ed3d138, `doc/rx.md`) |
 | Multiplexer, four extracted cores: TX on-voltage, oxide, parked PMUT pin, RX on-resistance, crosstalk (own rows) | 0.3 V, 5.6 V, 50 mV, 100 Ω, at least 40 dB | 0.090 V, 5.583 V, 21.6 mV at ff_hot, 39.2 Ω at ff_hot, 74.2 dB at ss_cold (`doc/mux.md`) |
 
 Power-up from 0 V in either supply order, and vdd18 switched off again after a reset, is judged
@@ -186,7 +186,9 @@ and ss_cold, which CI leaves out for its time (CI runs them at ff_hot, the oxide
 `make mux-plot` draws the change of PMUT from that tt run (see `doc/mux.md`). `make rx-sweep`
 runs the receive linearity bench from 10 mVpp to 1 Vpp at the three corners, for the THD curve
 that `make plots` draws, and `make model-linearity` runs the behavioural model on the same bench
-beside eq. 9 of the reference paper (see `doc/rx.md`). CI draws no plots, so it never installs
+beside eq. 9 of the reference paper (see `doc/rx.md`). These records stay out of CI for its time:
+the clean-clone `.ci/run` of ed3d138 took 36 minutes on 8 cores, most of it the single channel's
+twelve system runs, the multiplexer's transient runs and the planted faults. CI draws no plots, so it never installs
 matplotlib.
 
 ## Sign-off

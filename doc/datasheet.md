@@ -257,14 +257,13 @@ sets each figure.
 | rx_thd | rx_linearity.thd_db, 100 mVpp differential at 1 MHz | at least 100 dB under | 156.05 dB | | |
 | rx_echo_loss | rx_ac.echo_loss_db, 1 MHz | at most 1.5 dB | 0.94 dB | 1.03 dB | 0.85 dB |
 | rx_cmrr | rx_ac.cmrr_db, 1 MHz | at least 80 dB | 88.4 dB | 87.4 dB | 89.3 dB |
-| rx_vdd5_rejection | rx_ac.vdd5_rejection_db, 1 MHz | at least 80 dB | see `doc/rx.md` | 128.3 dB | |
+| rx_vdd5_rejection | rx_ac.vdd5_rejection_db, 1 MHz | at least 80 dB | 129.1 dB | 128.3 dB | 129.9 dB |
 
-Each figure is the worst of the nominal run and 3 mismatch samples, from
-`signoff sim signoff/sucre.toml rx_linearity --corner tt` (at 2539c0f) and
-`signoff sim signoff/sucre.toml rx_ac --corner tt,ss_cold,ff_hot` (at 4ad11d2). Printed beside
-them: HD2 of one side 106.8 dB under at tt, vdd5 to one RX pin 42 dB, and the rejection at 5 MHz
-within 0.9 dB of that at 1 MHz. The THD falls by 20 dB a decade of amplitude, to 116 dB under
-at 1 Vpp differential (`make rx-sweep`, curve under Curves).
+Each figure is the worst of 3 mismatch samples on the extracted core, from the clean-clone
+`.ci/run` of commit ed3d138 (run folders `build/signoff/sucre/spec/rx_linearity/` and
+`build/signoff/sucre/spec/rx_ac/`). Printed beside them in the same run: HD2 of one side 106.8 dB
+under at tt, vdd5 to one RX pin 41.8 to 42.3 dB, vdd18 to the differential output at least
+132.5 dB, and the rejection at 5 MHz within 0.1 dB of that at 1 MHz.
 
 ## Noise
 

@@ -20,12 +20,16 @@ the front-end model (2 pF, 100 kΩ to 0.9 V).
 The rows are the project's own, in `signoff/sucre.toml`. Levels under the fundamental and
 rejections are printed as positive decibels, so a slip of sign cannot pass a row.
 
-| Row | Figure | Limit | Worst | Run |
+| Row | Figure | Limit | Worst | Where |
 |---|---|---|---|---|
-| rx_thd | rx_linearity.thd_db | at least 100 dB under, tt, 3 samples | 156.05 dB | `signoff sim signoff/sucre.toml rx_linearity --corner tt` at 2539c0f |
-| rx_echo_loss | rx_ac.echo_loss_db | at most 1.5 dB, 3 corners, 3 samples | 1.03 dB at ss_cold | `signoff sim signoff/sucre.toml rx_ac --corner tt,ss_cold,ff_hot` at 4ad11d2 |
-| rx_cmrr | rx_ac.cmrr_db | at least 80 dB, 3 corners, 3 samples | 87.4 dB at ss_cold | the same run |
-| rx_vdd5_rejection | rx_ac.vdd5_rejection_db | at least 80 dB, 3 corners, 3 samples | 128.3 dB at ss_cold | the same run |
+| rx_thd | rx_linearity.thd_db | at least 100 dB under, tt, 3 samples | 156.05 dB | tt sample 2 |
+| rx_echo_loss | rx_ac.echo_loss_db | at most 1.5 dB, 3 corners, 3 samples | 1.03 dB | ss_cold |
+| rx_cmrr | rx_ac.cmrr_db | at least 80 dB, 3 corners, 3 samples | 87.4 dB | ss_cold sample 3 |
+| rx_vdd5_rejection | rx_ac.vdd5_rejection_db | at least 80 dB, 3 corners, 3 samples | 128.3 dB | ss_cold sample 3 |
+
+These come from the clean-clone `.ci/run` of commit ed3d138 (`make check`), which gave the same
+figures to the last printed digit as the benches' first runs at 2539c0f and 4ad11d2 that the
+sections below quote.
 
 Printed beside them: one side's HD2 (rx_linearity.hd2_side_db, 106.8 dB under at tt), the
 rejection at 5 MHz (within 0.9 dB of that at 1 MHz), vdd5 to one RX pin (41.8 to 42.3 dB) and
