@@ -127,7 +127,9 @@ there is one.
        configurations run side by side, the clean-clone ``.ci/run`` of ed3d138 took 36.2 minutes
        (8 cores, empty HOME, nothing else running): the single channel's spec check 1412 s and
        its faults 522 s, the multiplexer's spec check 1139 s and its fault 233 s beside it,
-       SIGNOFF PASS for all three configurations. That is over the 30 minutes aimed at. The THD
+       SIGNOFF PASS for all three configurations. That of d627b91, whose changes over ed3d138
+       are docs only, took 40.8 minutes the same way (spec checks 1610 s and 1301 s, faults
+       581 s and 226 s), with the same verdicts. That is over the 30 minutes aimed at. The THD
        against amplitude and corner and the model's linearity record are make targets outside
        CI (``make rx-sweep``, ``make model-linearity``), and the multiplexer's transient corners
        already were.

@@ -187,7 +187,7 @@ and ss_cold, which CI leaves out for its time (CI runs them at ff_hot, the oxide
 runs the receive linearity bench from 10 mVpp to 1 Vpp at the three corners, for the THD curve
 that `make plots` draws, and `make model-linearity` runs the behavioural model on the same bench
 beside eq. 9 of the reference paper (see `doc/rx.md`). These records stay out of CI for its time:
-the clean-clone `.ci/run` of ed3d138 took 36 minutes on 8 cores, most of it the single channel's
+the clean-clone `.ci/run` of ed3d138 took 36 minutes on 8 cores (that of d627b91 41 minutes), most of it the single channel's
 twelve system runs, the multiplexer's transient runs and the planted faults. CI draws no plots, so it never installs
 matplotlib.
 
