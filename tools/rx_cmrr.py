@@ -76,19 +76,23 @@ def read_complex(path):
     return vectors
 
 
-def switch_share(path, frequency=1e6):
-    """Part of the common-mode-to-differential output that arises across the series switches,
-    the rest being the difference of the PMUT pins."""
+def point_at(path, frequency, names):
+    """{name: complex value} of the named vectors of a wrdata file at one frequency."""
     vectors = read_complex(path)
     index = np.flatnonzero(np.isclose(vectors["frequency"], frequency))
     if index.size != 1:
         raise RunError(f"{path}: no point at {frequency:g} Hz")
-    index = index[0]
-    try:
-        rxp, rxn = vectors["v(rxp)"][index], vectors["v(rxn)"][index]
-        pinp, pinn = vectors["v(pmutp)"][index], vectors["v(pmutn)"][index]
-    except KeyError as error:
-        raise RunError(f"{path}: no vector {error}") from None
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise RunError(f"{path}: no vector {', '.join(missing)}")
+    return {name: vectors[name][index[0]] for name in names}
+
+
+def switch_share(path, frequency=1e6):
+    """Part of the common-mode-to-differential output that arises across the series switches,
+    the rest being the difference of the PMUT pins."""
+    point = point_at(path, frequency, ("v(rxp)", "v(rxn)", "v(pmutp)", "v(pmutn)"))
+    rxp, rxn, pinp, pinn = point["v(rxp)"], point["v(rxn)"], point["v(pmutp)"], point["v(pmutn)"]
     output = rxp - rxn
     if output == 0:
         raise RunError(f"{path}: no common-mode-to-differential output")
@@ -100,17 +104,9 @@ def load_difference(path, frequency=1e6, pmut=PMUT_F):
     """Difference of the two sides' loads on the PMUT (everything from the pin to the front end),
     from the common-mode run with 1 V behind each PMUT capacitance: capacitance in F,
     conductance in S, and the rejection that the capacitance difference alone gives."""
-    vectors = read_complex(path)
-    index = np.flatnonzero(np.isclose(vectors["frequency"], frequency))
-    if index.size != 1:
-        raise RunError(f"{path}: no point at {frequency:g} Hz")
+    point = point_at(path, frequency, ("v(pmutp)", "v(pmutn)"))
     omega = 2 * math.pi * frequency
-    loads = []
-    for pin in ("v(pmutp)", "v(pmutn)"):
-        if pin not in vectors:
-            raise RunError(f"{path}: no vector {pin}")
-        voltage = vectors[pin][index[0]]
-        loads.append(1j * omega * pmut * (1 - voltage) / voltage)
+    loads = [1j * omega * pmut * (1 - point[pin]) / point[pin] for pin in ("v(pmutp)", "v(pmutn)")]
     difference = loads[0] - loads[1]
     capacitance = difference.imag / omega
     load = loads[0].imag / omega
