@@ -412,3 +412,20 @@ At a 20 ns step limit the synthesised sequencer's dwell counter skipped and repe
 the active core never left count 1 within 200 cycles. Gear at 2 ns counts as the RTL does on the
 sequencer alone. The single channel's idle bench has the same fault (its shunts open 181 cycles
 after the clock starts, against 130), which is on the pending list.
+
+## Linearity bench floor set by the bench, not the switch
+
+**Seen.** The first runs of the receive linearity bench read their own floor (the THD of the
+linear replica in the same transient) at 96 dB under the fundamental, with the sine switched on
+at zero and 12 us of settling, and at about 180 dB once that was mended, against about 156 dB of
+HD3 from the core (`signoff sim signoff/sucre.toml rx_linearity --corner tt`, on a side branch
+before 2539c0f).
+
+**Cause.** The front end's 100 kohm against about 24.5 pF is a 2.4 us high-pass, and a sine
+switched on at zero leaves a decaying term that leaks into every harmonic bin. The second floor
+came from the written data: ngspice writes 8 digits by default, which quantises a 20 mV signal
+near 180 dB under.
+
+**Fix.** Each sine starts at the phase that the high-pass leads by in steady state, the record
+starts after 24 us, and the deck writes 15 digits. The floor is now 211 dB at tt, and the
+measurement reports the THD as floor-limited if it ever comes within 10 dB of it.
